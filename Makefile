@@ -1,0 +1,42 @@
+# wavealign
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD := build
+
+.PHONY: all typical test rtl logic unit pending clean
+
+all: test
+
+# whole macro at tt, channel 2 trimmed from mid-code against the -8 ps route
+typical: rtl
+	@mkdir -p $(BUILD)
+	$(SIGNOFF) sim signoff/wavealign.toml trim --corner tt | tee $(BUILD)/typical.log
+	@$(PYTHON) scripts/typical_summary.py $(BUILD)/typical.log
+
+# engine: Icarus compile and a generic synthesis with no latch allowed
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/trim_engine.vvp rtl/trim_engine.sv benches/trim_engine_cosim.sv
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/trim_engine.sv; synth -top trim_engine; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+
+logic:
+	SIGNOFF_DIR=$(BUILD)/logic sh benches/logic.sh
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: rtl unit
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Whole-macro trim run: wavealign on transistors, trim_engine in d_cosim."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FRAME = 2.5e-9
+SLOT = 625e-12
+DECISION_FRAMES = 11
+MAX_DECISIONS = 33
+CHANNELS = (2, 3, 4)
+
+# Gate level at which the route's PMOS switch turns off. With its track node at 0.9 V,
+# the 10 um switch passes 1 uA at 10 mV across it with the gate at 0.45 V (tt, DC sweep).
+SWITCH_THRESHOLD_V = 0.45
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--skew", default="-8 0 0",
+                        help="route skews of channels 2 to 4 in ps at tt")
+    parser.add_argument("--mask", default="001",
+                        help="trim_mask as three bits, channel 4 first")
+    parser.add_argument("--codes", default="16 16 16",
+                        help="stored codes of channels 2 to 4")
+    arguments = parser.parse_args(argv)
+
+    skews = [float(value) for value in arguments.skew.split()]
+    codes = [int(value) for value in arguments.codes.split()]
+    if len(skews) != 3 or len(codes) != 3:
+        parser.error("--skew and --codes take three values")
+    if len(arguments.mask) != 3 or set(arguments.mask) - {"0", "1"}:
+        parser.error("--mask takes three bits")
+    if any(code < 0 or code > 31 for code in codes):
+        parser.error("codes lie in 0 to 31")
+    mask = [arguments.mask[2 - index] == "1" for index in range(3)]
+    return skews, mask, codes
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"trim: not set: {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def digital_levels(vdd):
+    return f"in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12"
+
+
+def write_deck(path, env, skews, mask, codes, engine):
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = (12 + DECISION_FRAMES * MAX_DECISIONS * sum(mask) + 8) * FRAME
+
+    code_bits = []
+    for channel_index in range(3):
+        value = codes[channel_index]
+        code_bits += ["one" if value >> bit & 1 else "zero" for bit in range(5)]
+    mask_bits = ["one" if bit else "zero" for bit in mask]
+    engine_inputs = ["dfck", "drst_n", "dstart"] + mask_bits + ["dp"] + code_bits + ["zero"]
+
+    pins = [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
+    pins += ["sel2", "sel3", "sel4", "rst", "int1", "intn", "stb", "pd"]
+    flags = ["done", "frozen2", "frozen3", "frozen4", "out_of_range", "finish"]
+    engine_outputs = [f"d{name}" for name in pins] + [
+        "ddone", "dfrozen2", "dfrozen3", "dfrozen4", "dout_of_range", "dfinish"]
+
+    lines = [
+        "* wavealign trim run",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        # The run keeps the configuration's gear and reltol 1e-4: with reltol 1e-3 it
+        # stopped at 327 ns with 'timestep too small' (doc/notes). The print step of
+        # 5 ps caps the time step for the pump charge, as in the offset bench.
+        f".include {os.path.join(ROOT, 'design', 'wavealign.sp')}",
+        f".include {os.path.join(ROOT, 'benches', 'route.sp')}",
+    ]
+    lines += [
+        "",
+        "* supply and bench sources",
+        "Vdd vdd 0 {vdd}",
+        "Vmck mck_source 0 pulse(0 {vdd} 0 30p 30p 282.5p 625p)",
+        "Rmck mck_source mck 100",
+        "Vrstb rstb_source 0 pwl(0 0 2n 0 2.03n {vdd})",
+        "Rrstb rstb_source rstb 1k",
+        "Vrst_n rst_n 0 pwl(0 0 8n 0 8.03n {vdd})",
+        "Vstart start 0 pwl(0 0 14n 0 14.03n {vdd})",
+        "Ibias vdd ibias 20u",
+        "",
+        "* macro",
+        "Xtop mck rstb ibias " + " ".join(pins[:15]),
+        "+ sel2 sel3 sel4 rst int1 intn stb pd fck p",
+        "+ out1 out2 out3 out4 sense1 sense2 sense3 sense4 vdd 0 wavealign",
+        "",
+        "* routes to the sampling switches, channel 1 is the reference",
+        "Xroute1 out1 gate1 sense1 vdd 0 route skew=0",
+    ]
+    for index, channel in enumerate(CHANNELS):
+        lines.append(f"Xroute{channel} out{channel} gate{channel} sense{channel} vdd 0 route skew={skews[index]}")
+
+    lines += [
+        "",
+        "* trim engine",
+        "Aclock [fck p rst_n start] [dfck dp drst_n dstart] sense_bridge",
+        f".model sense_bridge adc_bridge {digital_levels(vdd)}",
+        "Aone one tie_high",
+        ".model tie_high d_pullup",
+        "Azero zero tie_low",
+        ".model tie_low d_pulldown",
+        # d_cosim hands the first node of each list to the most significant bit
+        f"Aengine [{' '.join(reversed(engine_inputs))}] [{' '.join(reversed(engine_outputs))}] engine",
+        f'.model engine d_cosim simulation="ivlng" sim_args=["{engine}"] delay=150p',
+        f"Adrive [{' '.join('d' + name for name in pins)}] [{' '.join('e_' + name for name in pins)}] drive_bridge",
+        f"Aflags [{' '.join('d' + name for name in flags)}] [{' '.join(flags)}] drive_bridge",
+        ".model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p",
+    ]
+    # the engine's cells drive the macro pins through their output resistance
+    lines += [f"Rdrive_{name} e_{name} {name} 1k" for name in pins]
+
+    saved = ["gate1", "gate2", "gate3", "gate4", "xtop.mckd", "sense1", "sense2", "sense3", "sense4",
+             "stb", "pd", "p", "xtop.xdetector.ca", "xtop.xdetector.cb", "xtop.xdetector.vcp",
+             "xtop.xdetector.vcn"] + flags + [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
+    lines += [
+        "",
+        ".control",
+        "save " + " ".join(f"v({node})" for node in saved) + " i(Vdd)",
+        "stop when v(finish) > {0}".format(0.5 * vdd),
+        f"tran 5p {stop:.4e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata trim.txt " + " ".join(f"v({node})" for node in saved) + " i(Vdd)",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines).replace("{vdd}", f"{vdd}") + "\n")
+
+
+def rising_edges(columns, node, level):
+    return measure.crossings(columns["time"], columns[f"v({node})"], level, "rise")
+
+
+def last_edge_before(edges, limit):
+    earlier = [time for time in edges if time < limit]
+    if not earlier:
+        raise measure.MeasureError(f"no edge before {limit}")
+    return earlier[-1]
+
+
+def edge_pair_skew(reference_edges, channel_edges, channel, limit):
+    """Skew of channel against channel 1 on the last whole frame before limit."""
+    channel_time = last_edge_before(channel_edges, limit)
+    reference_time = last_edge_before(reference_edges, channel_time - (channel - 1) * SLOT + SLOT / 2)
+    return measure.skew_ps(reference_time, channel_time, channel - 1)
+
+
+def figures(columns, vdd, mask):
+    time = columns["time"]
+    half = 0.5 * vdd
+    threshold = SWITCH_THRESHOLD_V
+
+    finish = measure.crossing_after(time, columns["v(finish)"], half, "rise", 0.0)
+    done = measure.crossing_after(time, columns["v(done)"], half, "rise", 0.0)
+    strobes = measure.crossings(time, columns["v(stb)"], half, "rise")
+    if not strobes:
+        raise measure.MeasureError("the engine never strobed")
+    # the first decision starts ten frames before its strobe
+    trim_from = strobes[0] - (DECISION_FRAMES - 1) * FRAME
+
+    result = {}
+    residuals = []
+    decisions = []
+    channel_start = trim_from
+    for index, channel in enumerate(CHANNELS):
+        if not mask[index]:
+            continue
+        frozen = measure.crossing_after(time, columns[f"v(frozen{channel})"], half, "rise", 0.0)
+        taken = [edge for edge in strobes if channel_start < edge < frozen]
+        decisions.append(len(taken))
+        channel_start = frozen
+
+        reference_50 = rising_edges(columns, "gate1", half)
+        channel_50 = rising_edges(columns, f"gate{channel}", half)
+        reference_threshold = rising_edges(columns, "gate1", threshold)
+        channel_threshold = rising_edges(columns, f"gate{channel}", threshold)
+
+        untrimmed = edge_pair_skew(reference_50, channel_50, channel, taken[0] if taken else frozen)
+        signed = edge_pair_skew(reference_50, channel_50, channel, finish)
+        at_threshold = edge_pair_skew(reference_threshold, channel_threshold, channel, finish)
+        code = sum(int(columns[f"v(c{channel}_{bit})"][-1] > half) << bit for bit in range(5))
+
+        result[f"untrimmed_skew{channel}_ps"] = untrimmed
+        result[f"residual{channel}_signed_ps"] = signed
+        result[f"residual{channel}_threshold_ps"] = at_threshold
+        result[f"code{channel}"] = code
+        residuals.append((signed, at_threshold))
+
+    if not residuals:
+        raise measure.MeasureError("no channel was trimmed")
+
+    worst_signed = measure.worst_magnitude([signed for signed, _ in residuals])
+    worst_threshold = measure.worst_magnitude([threshold_skew for _, threshold_skew in residuals])
+    result["residual_ps"] = abs(worst_signed)
+    result["residual_signed_ps"] = worst_signed
+    result["residual_threshold_ps"] = abs(worst_threshold)
+    result["threshold_gap_ps"] = max(abs(signed - threshold_skew) for signed, threshold_skew in residuals)
+    result["dither_decision"] = max(decisions)
+
+    # supply power over the trim, whole frames from the first decision to done
+    frames = int((done - trim_from) / FRAME)
+    if frames < 1:
+        raise measure.MeasureError("trim shorter than a frame")
+    power_to = trim_from + frames * FRAME
+    result["power_mw"] = -measure.average(time, columns["i(Vdd)"], trim_from, power_to) * vdd * 1e3
+
+    # latency from mckd to each sense line on the last frame
+    mckd_edges = rising_edges(columns, "xtop.mckd", half)
+    latencies = []
+    for channel in (1, 2, 3, 4):
+        sense_time = last_edge_before(rising_edges(columns, f"sense{channel}", half), finish)
+        latencies.append((sense_time - last_edge_before(mckd_edges, sense_time)) * 1e12)
+    result["latency_min_ps"] = min(latencies)
+    result["latency_max_ps"] = max(latencies)
+    return result
+
+
+def main(argv):
+    skews, mask, codes = parse_arguments(argv)
+    env = environment()
+    work = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+
+    engine = os.path.join(work, "trim_engine.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", engine,
+                    os.path.join(ROOT, "rtl", "trim_engine.sv"),
+                    os.path.join(ROOT, "benches", "trim_engine_cosim.sv")], check=True)
+
+    deck = os.path.join(work, "trim.sp")
+    write_deck(deck, env, skews, mask, codes, engine)
+    with open(os.path.join(work, "trim.log"), "w") as log:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        sys.exit(f"trim: ngspice exited with {run.returncode}, see {work}/trim.log")
+
+    try:
+        columns = measure.read_wrdata(os.path.join(work, "trim.txt"))
+        result = figures(columns, vdd, mask)
+    except measure.MeasureError as error:
+        sys.exit(f"trim: {error}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,135 @@
+* clkdiv4: divide-by-4 phase generator with mckd, psi and fck replicas
+
+* static differential latch, open while en is high
+.subckt clkdiv4_latch d db q qb en enb rst rstb vdd vss
+
+* pass gates
+XMpn1 x en d vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMpp1 x enb d vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMpn2 xb en db vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMpp2 xb enb db vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+
+* reset to q = 0
+* Each side carries one active and one idle device of the pass-gate sizes, so x and
+* xb see the same junctions and the edges from x and from xb stay matched.
+XMrn x rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrpi x vdd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrp xb rstb vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrni xb vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* keeper, weak against the pass gates
+XMkn1 xb x vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMkp1 xb x vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1
+XMkn2 x xb vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMkp2 x xb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1
+
+* outputs
+XMon1 qb x vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMop1 qb x vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMon2 q xb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMop2 q xb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+.ends clkdiv4_latch
+
+.subckt clkdiv4_inv in out vdd vss wn=0.4u wp=0.8u l=0.13u
+XMn out in vss vss sg13_lv_nmos w=wn l=l ng=1
+XMp out in vdd vdd sg13_lv_pmos w=wp l=l ng=1
+.ends clkdiv4_inv
+
+.subckt clkdiv4 mck rstb ph1 ph2 ph3 ph4 psi1 psi2 psi3 psi4 mckd fck vdd vss
+
+* clock gate
+* rstb low holds mck_b high, so the slaves are closed and the masters open while
+* the slaves are reset. The pull-up is sized so that clk keeps the MCK duty cycle
+* within about 10 ps at tt and at ss_cold.
+XMgn1 mck_b mck gate_mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMgn2 gate_mid rstb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMgp1 mck_b mck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMgp2 mck_b rstb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+Xrst rstb rst vdd vss clkdiv4_inv
+
+* clock drivers
+Xclk mck_b clk vdd vss clkdiv4_inv wn=0.8u wp=1.6u
+Xclkb clk clkb vdd vss clkdiv4_inv wn=0.8u wp=1.6u
+Xwire_clk clk vss cparasitic c=5f
+Xwire_clkb clkb vss cparasitic c=5f
+
+* Johnson counter, D_A = /B and D_B = A
+* The masters open on mck_b, a stage ahead of clkb. With clkb their outputs settled
+* only 35 ps before the next slave edge at ss_cold.
+Xmaster_a b_b b ma ma_b mck_b clk vss vdd vdd vss clkdiv4_latch
+Xslave_a ma ma_b a a_b clk clkb rst rstb vdd vss clkdiv4_latch
+Xmaster_b a a_b mb mb_b mck_b clk vss vdd vdd vss clkdiv4_latch
+Xslave_b mb mb_b b b_b clk clkb rst rstb vdd vss clkdiv4_latch
+
+* phase buffers, one inverter from a symmetric latch output each
+* The dcde delay at ss depends strongly on its input edge, so these are sized for
+* a sharp edge into it, and the mckd replica buffer is the same.
+Xph1 a_b ph1 vdd vss clkdiv4_inv wn=1.2u wp=2.4u
+Xph2 b_b ph2 vdd vss clkdiv4_inv wn=1.2u wp=2.4u
+Xph3 a ph3 vdd vss clkdiv4_inv wn=1.2u wp=2.4u
+Xph4 b ph4 vdd vss clkdiv4_inv wn=1.2u wp=2.4u
+
+* mckd replica latch
+* A slave latch whose inputs swap with the clock, so rep rises on every rising clk edge
+* the way a slave x node does. Each pass gate has its own source inverter, as each
+* slave input has its own master output.
+Xsource_high1 vss high1 vdd vss clkdiv4_inv
+Xsource_high2 vss high2 vdd vss clkdiv4_inv
+Xsource_low1 vdd low1 vdd vss clkdiv4_inv
+Xsource_low2 vdd low2 vdd vss clkdiv4_inv
+XMrn1 rep clk high1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrp1 rep clkb high1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrn2 rep clkb low1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrp2 rep clk low1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrn3 rep_b clk low2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrp3 rep_b clkb low2 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrn4 rep_b clkb high2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrp4 rep_b clk high2 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrkn1 rep_b rep vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMrkp1 rep_b rep vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1
+XMrkn2 rep rep_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+XMrkp2 rep rep_b vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1
+Xrep_qb rep rep_qb vdd vss clkdiv4_inv
+Xrep_q rep_b rep_q vdd vss clkdiv4_inv
+
+* junctions of the master pass gate that a slave output drives
+XMrln1 rep_qb vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrlp1 rep_qb vdd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMrln2 rep_q vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMrlp2 rep_q vdd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+
+* mckd path, with the wire that the bench puts on each phase
+Xmckd_buffer rep_qb mckd_in vdd vss clkdiv4_inv wn=1.2u wp=2.4u
+Xwire_mckd mckd_in vss cparasitic c=5f
+Xmckd_delay mckd_in mckd_delayed vss vss vss vss vdd vdd vss dcde
+Xmckd_driver mckd_delayed mckd vdd vss phase_driver
+
+* master taps
+* tap_a and tap_b drive a dcde input each, and the other two carry an equal load.
+* With the master outputs loaded unequally the divider error was 0.65 ps at ss.
+Xtap_a ma_b tap_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xtap_a_b ma tap_a_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xtap_b mb_b tap_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xtap_b_b mb tap_b_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xtap_load_a tap_a_b tap_load_a vdd vss clkdiv4_inv wn=1u wp=2u
+Xtap_load_b tap_b_b tap_load_b vdd vss clkdiv4_inv wn=1u wp=2u
+
+* psi replicas
+Xpsi_delay_a tap_a ma_rep vss vss vss vss vdd vdd vss dcde
+Xpsi_delay_b tap_b mb_rep vss vss vss vss vdd vdd vss dcde
+
+* The long inverters hold every psi fall at least 40 ps after the mckd fall of its
+* slot at ff_cold, where the margin is smallest.
+Xslow_a ma_rep ma_rep_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
+Xslow_b mb_rep mb_rep_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
+Xpsi2 ma_rep_b psi2 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi3 mb_rep_b psi3 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi4_in ma_rep_b ma_rep_buf vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi1_in mb_rep_b mb_rep_buf vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi4 ma_rep_buf psi4 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi1 mb_rep_buf psi1 vdd vss clkdiv4_inv wn=0.5u wp=1u
+
+* frame clock, its own buffer on the mA replica
+Xfck ma_rep_b fck vdd vss clkdiv4_inv wn=1u wp=2u
+Xfck_load mb_rep_b fck_load vdd vss clkdiv4_inv wn=1u wp=2u
+.ends clkdiv4

@@ -1,0 +1,247 @@
+// Skew trim engine of wavealign.
+// The engine walks one channel's delay code at a time by C[k+1] = C[k] - 2P[k] + 1 from
+// mid-code, running the detector through decisions of eleven frames (reset, nine window
+// frames with the pulse order chopped, strobe). The detector retimes every control on fck,
+// so the decision of one window is read at the end of the next decision's reset frame.
+// A channel freezes when its code dithers, or with out_of_range after four saturated
+// decisions on a rail or 32 decisions without a dither. In mission mode the codes follow
+// code_in and pd powers the detector down; after pd falls, no window opens for 40 frames.
+
+`timescale 1ns / 1ps
+
+module trim_engine (
+    input  logic        fck,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [2:0]  trim_mask,
+    input  logic        p,
+    input  logic [14:0] code_in,
+    input  logic        mission,
+    output logic [4:0]  c2,
+    output logic [4:0]  c3,
+    output logic [4:0]  c4,
+    output logic        sel2,
+    output logic        sel3,
+    output logic        sel4,
+    output logic        rst,
+    output logic        int1,
+    output logic        intn,
+    output logic        stb,
+    output logic        pd,
+    output logic        done,
+    output logic [2:0]  frozen,
+    output logic        out_of_range
+);
+
+    localparam logic [4:0] MID_CODE = 5'd16;
+    localparam logic [4:0] TOP_CODE = 5'd31;
+    localparam int SETTLE_FRAMES = 40;
+    localparam int LAST_FRAME = 10;
+    localparam int MAX_DECISIONS = 32;
+    localparam int RAIL_DECISIONS = 4;
+
+    typedef enum logic [1:0] {IDLE, SETTLE, TRIM} state_t;
+
+    // reset release and start, synchronised to fck
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge fck or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    logic [2:0] start_sync;
+    logic       start_edge;
+
+    always_ff @(posedge fck or negedge reset_n) begin
+        if (!reset_n) start_sync <= 3'b000;
+        else          start_sync <= {start_sync[1:0], start};
+    end
+
+    assign start_edge = start_sync[1] & ~start_sync[2];
+
+    // mission mode, a static pin
+    logic [1:0] mission_sync;
+
+    always_ff @(posedge fck or negedge reset_n) begin
+        if (!reset_n) mission_sync <= 2'b00;
+        else          mission_sync <= {mission_sync[0], mission};
+    end
+
+    // The bias mirror needs 40 frames to recover from power-down, so the count reloads
+    // whenever pd falls and a trim waits in SETTLE until it has run out.
+    logic       powered_down;
+    logic [5:0] settle_count;
+
+    always_ff @(posedge fck or negedge reset_n) begin
+        if (!reset_n) begin
+            powered_down <= 1'b0;
+            settle_count <= '0;
+        end else begin
+            powered_down <= mission_sync[1];
+            if (powered_down && !mission_sync[1]) settle_count <= 6'(SETTLE_FRAMES);
+            else if (settle_count != 0)           settle_count <= settle_count - 6'd1;
+        end
+    end
+
+    // sequencer state
+    state_t      state;
+    logic [3:0]  frame;
+    logic [1:0]  channel;       // 0, 1, 2 for channels 2, 3, 4
+    logic [2:0]  pending;       // channels still to trim
+    logic        loaded;
+    logic        strobed;       // a decision of this channel waits to be read
+    logic [4:0]  code [3];
+    logic [4:0]  previous_code;
+    logic        have_previous;
+    logic [2:0]  rail_run;
+    logic [5:0]  decisions;
+
+    // update rule
+    logic [4:0]  current_code;
+    logic [4:0]  next_code;
+    logic        saturating;
+    logic        dither;
+    logic        rail_out;
+    logic        count_out;
+    logic [5:0]  decisions_next;
+    logic [2:0]  rail_run_next;
+
+    assign current_code = code[channel];
+    assign saturating = p ? (current_code == 5'd0) : (current_code == TOP_CODE);
+    assign next_code = saturating ? current_code
+                     : p ? current_code - 5'd1 : current_code + 5'd1;
+    assign rail_run_next = saturating ? rail_run + 3'd1 : 3'd0;
+    assign decisions_next = decisions + 6'd1;
+    assign dither = have_previous && next_code == previous_code && next_code != current_code;
+    assign rail_out = rail_run_next >= 3'(RAIL_DECISIONS);
+    assign count_out = decisions_next >= 6'(MAX_DECISIONS) && !dither;
+
+    // lowest channel still pending
+    function automatic logic [1:0] first_channel(input logic [2:0] set);
+        if (set[0])      return 2'd0;
+        else if (set[1]) return 2'd1;
+        else             return 2'd2;
+    endfunction
+
+    always_ff @(posedge fck or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= IDLE;
+            frame <= '0;
+            channel <= '0;
+            pending <= '0;
+            loaded <= 1'b0;
+            strobed <= 1'b0;
+            code[0] <= MID_CODE;
+            code[1] <= MID_CODE;
+            code[2] <= MID_CODE;
+            previous_code <= MID_CODE;
+            have_previous <= 1'b0;
+            rail_run <= '0;
+            decisions <= '0;
+            done <= 1'b0;
+            frozen <= '0;
+            out_of_range <= 1'b0;
+        end else begin
+            // stored codes, once after reset and all through mission mode
+            if (!loaded || powered_down) begin
+                loaded <= 1'b1;
+                code[0] <= code_in[4:0];
+                code[1] <= code_in[9:5];
+                code[2] <= code_in[14:10];
+            end
+
+            case (state)
+                IDLE: begin
+                    if (start_edge && loaded && !powered_down) begin
+                        done <= 1'b0;
+                        out_of_range <= 1'b0;
+                        frozen <= frozen & ~trim_mask;
+                        pending <= trim_mask;
+                        if (trim_mask == 3'b000) done <= 1'b1;
+                        else                     state <= SETTLE;
+                    end
+                end
+
+                SETTLE: begin
+                    if (powered_down) begin
+                        state <= IDLE;
+                    end else if (settle_count == 0) begin
+                        state <= TRIM;
+                        channel <= first_channel(pending);
+                        code[first_channel(pending)] <= MID_CODE;
+                        frame <= '0;
+                        strobed <= 1'b0;
+                        have_previous <= 1'b0;
+                        rail_run <= '0;
+                        decisions <= '0;
+                    end
+                end
+
+                TRIM: begin
+                    if (powered_down) begin
+                        // mission mode abandons the trim
+                        state <= IDLE;
+                        frame <= '0;
+                        pending <= '0;
+                    end else if (frame == 0 && strobed) begin
+                        // p holds the decision strobed one frame ago
+                        strobed <= 1'b0;
+                        decisions <= decisions_next;
+                        rail_run <= rail_run_next;
+                        previous_code <= current_code;
+                        have_previous <= 1'b1;
+                        code[channel] <= next_code;
+
+                        if (rail_out || count_out || dither) begin
+                            frozen[channel] <= 1'b1;
+                            if (rail_out || count_out) out_of_range <= 1'b1;
+                            pending[channel] <= 1'b0;
+                            frame <= '0;
+
+                            if ((pending & ~(3'b001 << channel)) == 3'b000) begin
+                                state <= IDLE;
+                                done <= 1'b1;
+                            end else begin
+                                channel <= first_channel(pending & ~(3'b001 << channel));
+                                code[first_channel(pending & ~(3'b001 << channel))] <= MID_CODE;
+                                have_previous <= 1'b0;
+                                rail_run <= '0;
+                                decisions <= '0;
+                            end
+                        end else begin
+                            frame <= 4'd1;
+                        end
+                    end else if (frame == 4'(LAST_FRAME)) begin
+                        frame <= '0;
+                        strobed <= 1'b1;
+                    end else begin
+                        frame <= frame + 4'd1;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // detector controls
+    always_comb begin
+        pd = powered_down;
+        rst = state != TRIM || frame == 0;
+        int1 = state == TRIM && frame >= 1 && frame <= 9 && frame != 5;
+        intn = state == TRIM && frame >= 1 && frame <= 9 && frame != 9;
+        stb = state == TRIM && frame == 4'(LAST_FRAME);
+        sel2 = state == TRIM && channel == 2'd0;
+        sel3 = state == TRIM && channel == 2'd1;
+        sel4 = state == TRIM && channel == 2'd2;
+    end
+
+    assign c2 = code[0];
+    assign c3 = code[1];
+    assign c4 = code[2];
+
+endmodule

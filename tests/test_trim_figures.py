@@ -1,0 +1,116 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+VDD = 1.2
+EDGE = 20e-12
+SLOT = 625e-12
+FRAME = 2.5e-9
+
+
+def square(rises, width):
+    """Breakpoints of pulses of VDD that rise at each time in rises."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, VDD), (rise + width, VDD), (rise + width + EDGE, 0.0)]
+    return points
+
+
+def step(at, high_first=False):
+    low, high = (VDD, 0.0) if high_first else (0.0, VDD)
+    return [(0.0, low), (at, low), (at + EDGE, high)]
+
+
+def sample(points, times):
+    values = []
+    for time in times:
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+def columns_for(skews_ps, frames=60, codes=(23, 16, 16), current=-1e-3):
+    """A run whose channels 2 to 4 carry fixed skews in ps, trimmed channel by channel."""
+    first = 1e-9
+    frame_starts = [first + frame * FRAME for frame in range(frames)]
+    signals = {
+        "gate1": square(frame_starts, 2 * SLOT),
+        "xtop.mckd": square([first + slot * SLOT - 150e-12 for slot in range(4 * frames)], SLOT / 2),
+        "sense1": square([start + 10e-12 for start in frame_starts], 2 * SLOT),
+        "pd": step(5e-9, high_first=True),
+        "stb": square([first + (11 * k + 10) * FRAME + 0.2e-9 for k in range(1, 4)], FRAME - 0.1e-9),
+        "done": step(first + 50 * FRAME),
+        "finish": step(first + 54 * FRAME),
+        "out_of_range": step(1.0),
+    }
+    for index, channel in enumerate((2, 3, 4)):
+        skew = skews_ps[index] * 1e-12
+        starts = [start + (channel - 1) * SLOT + skew for start in frame_starts]
+        signals[f"gate{channel}"] = square(starts, 2 * SLOT)
+        signals[f"sense{channel}"] = square([start + 10e-12 for start in starts], 2 * SLOT)
+        signals[f"frozen{channel}"] = step(first + (46 + index) * FRAME)
+        for bit in range(5):
+            level = VDD if codes[index] >> bit & 1 else 0.0
+            signals[f"c{channel}_{bit}"] = [(0.0, level), (1.0, level)]
+
+    times = sorted({t for points in signals.values() for t, _ in points if t <= first + frames * FRAME})
+    columns = {"time": times}
+    for name, points in signals.items():
+        columns[f"v({name})"] = sample(points, times)
+    columns["i(Vdd)"] = [current] * len(times)
+    return columns
+
+
+class TrimFiguresTest(unittest.TestCase):
+
+    def test_untrimmed_minus_8_ps_fails_the_row(self):
+        result = trim.figures(columns_for((-8.0, 0.0, 0.0)), VDD, [True, False, False])
+        self.assertAlmostEqual(result["residual_signed_ps"], -8.0, places=6)
+        self.assertAlmostEqual(result["residual_ps"], 8.0, places=6)
+        self.assertGreater(result["residual_ps"], 3.0)
+
+    def test_late_channel_is_positive(self):
+        result = trim.figures(columns_for((2.5, 0.0, 0.0)), VDD, [True, False, False])
+        self.assertAlmostEqual(result["residual_signed_ps"], 2.5, places=6)
+        self.assertAlmostEqual(result["residual2_threshold_ps"], 2.5, places=6)
+        self.assertAlmostEqual(result["untrimmed_skew2_ps"], 2.5, places=6)
+
+    def test_worst_channel_in_both_orders(self):
+        mask = [True, True, True]
+        result = trim.figures(columns_for((1.0, -4.0, 2.0)), VDD, mask)
+        self.assertAlmostEqual(result["residual_signed_ps"], -4.0, places=6)
+        result = trim.figures(columns_for((-4.0, 1.0, 6.0)), VDD, mask)
+        self.assertAlmostEqual(result["residual_signed_ps"], 6.0, places=6)
+        self.assertAlmostEqual(result["residual_ps"], 6.0, places=6)
+
+    def test_code_power_decisions_and_latency(self):
+        result = trim.figures(columns_for((0.0, 0.0, 0.0), current=-2e-3), VDD, [True, False, False])
+        self.assertEqual(result["code2"], 23)
+        self.assertAlmostEqual(result["power_mw"], 2.4, places=6)
+        self.assertEqual(result["dither_decision"], 3)
+        self.assertAlmostEqual(result["latency_min_ps"], 160.0, places=3)
+
+    def test_missing_finish_fails(self):
+        columns = columns_for((-8.0, 0.0, 0.0))
+        columns["v(finish)"] = [0.0] * len(columns["time"])
+        with self.assertRaises(measure.MeasureError):
+            trim.figures(columns, VDD, [True, False, False])
+
+    def test_missing_column_fails(self):
+        columns = columns_for((-8.0, 0.0, 0.0))
+        del columns["v(gate2)"]
+        with self.assertRaises(KeyError):
+            trim.figures(columns, VDD, [True, False, False])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,83 @@
+# wavealign
+
+wavealign is a hard macro on IHP SG13G2 (sg13_lv devices, 1.2 V) that trims the sampling-clock skew of a four-channel, 1.6 GS/s time-interleaved ADC. A static divide-by-4 makes the four channel phases from the master clock MCK. Each phase passes a 5-bit delay element (DCDE) and a phase driver to its route. A charge-pump detector compares the width of a pulse cut from channel n's switch-gate edge with the one cut from channel 1's, and a SystemVerilog trim engine steps channel n's code by C[k+1] = C[k] − 2P[k] + 1 from mid-code until the decision dithers. Channel 1 is held at code 16 and is the reference.
+
+```
+         +---------+ ph1..4  +------+   +--------+  route (testbench): rsil, cmim,
+MCK ---->| clkdiv4 |-------->| dcde |-->| phdrv  |--> gate driver, PMOS switch gate
+ rstb -->|         |         +------+x4 +--------+x4                      |
+         | replica |-- psi1..4, mckd, fck ----+          sense1..4        |
+         +---------+                 |        v  v  <--------------------+
+                                     |   +-----------------+
+  trim_engine (SV, d_cosim) <--fck---+   |  skew_detector  |<-- ibias (bench)
+   c2..c4 ---> dcde                      | pulse gates,    |
+   sel, rst, int1, intn, stb, pd ------->| select, pump,   |--> p
+                                         | Cs a/b, latch   |
+                                         +-----------------+
+```
+
+## Results
+
+Every figure below comes from a simulation of the schematic (no block is drawn yet) or from the RTL testbench. The source column names the run.
+
+| Row or figure | Limit | Result | Corner | Source (run) |
+|---|---|---|---|---|
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | TRIM_RESIDUAL | tt | schematic, trim bench in `signoff run` (CI) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | TRIM_CODE | tt | schematic, trim bench in `signoff run` (CI) |
+| convergence: decision of the first dither | at most 24 | TRIM_DITHER | tt | schematic, trim bench in `signoff run` (CI) |
+| power with trim running | at most 3 mW | TRIM_POWER | tt | schematic, trim bench in `signoff run` (CI) |
+| residual_skew at every corner | at most 3 ps | TRIM_CORNERS | all four | schematic, trim bench in `signoff run` (CI) |
+| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
+| dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
+| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` |
+| detector offset without mismatch (mean of the flip) | \|mean\| + 3σ within ±1.2 ps | −0.72 (tt), −0.21 (ss_cold), −0.07 (ss_hot), −0.50 (ff_cold) ps | all four | schematic, offset bench with no mismatch, `signoff sim` |
+| detector_offset over 16 mismatch samples | within ±1.2 ps | not met: 5 samples at tt flip at −5.52 to 3.16 ps, and 11 of 16 flip outside the bisection span around their first estimate (estimates −13.3 to +7.6 ps) | tt | schematic, offset bench, `signoff sim --corner tt` |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in `signoff run` (CI) |
+| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V | tt | schematic, hold bench, `signoff sim --corner tt` |
+| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV | tt | schematic, hold bench, `signoff sim --corner tt` |
+| divide-by-4 phase error, no mismatch | — | at most 0.12 ps | all four | schematic, clkdiv4 bench, `signoff sim` at each corner |
+| sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
+| flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
+
+Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which `make test` prints.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification from the project's own benches. It is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows listed in `signoff/pending` are still open.
+
+The corners and rows are a copy of the locked limits in `signoff/wavealign.limits.toml`, which `signoff/wavealign.toml` includes and must not be edited.
+
+## Use
+
+| Target | What it does |
+|---|---|
+| `make typical` | runs the whole macro at tt in ngspice with the engine in d_cosim, trims channel 2 from mid-code against a −8 ps route and prints its code and residual skew |
+| `make test` | builds the engine, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make logic` | the engine's self-checking Icarus testbench alone |
+| `make rtl` | compiles the engine in Icarus and synthesises it in Yosys with no latch allowed |
+
+`.ci/run` calls `make test`. The tools it needs are on the build machine: `signoff`, ngspice 45 with d_cosim and Icarus support (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 (standard library only) and the IHP SG13G2 kit under `PDK_ROOT`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `design/` | one block a file as a hand-written SPICE subcircuit, with the detector's parts in `design/detector/` |
+| `rtl/` | `trim_engine.sv` |
+| `benches/` | ngspice decks, the command benches and their measurement code, the engine testbench and its d_cosim wrapper, and `route.sp` (the routes to the sampling switches, part of the testbench) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, planted faults in `tests/faults/` |
+| `doc/` | `design_review.rst` and one note for each design failure in `doc/notes/` |
+
+## Simulation time
+
+CPU time of one run on one core, with one ngspice thread. The trim figure at tt is the CI's; the others come from the block runs named in the results table.
+
+| Bench | Simulated per run | CPU per run | Runs in `signoff run` |
+|---|---|---|---|
+| clkdiv4 | 9.2 ns | 44 s | none (no row reads it); `signoff sim signoff/wavealign.toml clkdiv4` runs it |
+| dcde | 84 ns (33.5 frames) | about 50 s | 4 corners, and once more in a planted fault |
+| hold | 40.4 ns | 268 s (tt) | 4 corners |
+| offset | 5 decisions of about 30 ns | 8 to 10 min a sample (tt) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
+| trim | 400 ns or more | TRIM_CPU | 4 corners |
+| logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
