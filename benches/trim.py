@@ -81,6 +81,11 @@ def write_deck(path, env, skews, mask, codes, engine):
         # The run keeps the configuration's gear and reltol 1e-4: with reltol 1e-3 it
         # stopped at 327 ns with 'timestep too small' (doc/notes). The print step of
         # 5 ps caps the time step for the pump charge, as in the offset bench.
+        # At ss_cold the operating point failed: the hold node behind each open sampling
+        # switch, Cs_a and Cs_b with the reset open, and stacked gate nodes are held only
+        # by leakage at -40 C (doc/notes). 1 Tohm on every node defines them; on Cs it
+        # drifts 0.2 uV over a window, against about 6 mV a ps of skew.
+        ".option rshunt=1e12",
         f".include {os.path.join(ROOT, 'design', 'wavealign.sp')}",
         f".include {os.path.join(ROOT, 'benches', 'route.sp')}",
     ]

@@ -22,19 +22,19 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | TRIM_RESIDUAL | tt | schematic, trim bench in `signoff run` (CI) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | TRIM_CODE | tt | schematic, trim bench in `signoff run` (CI) |
-| convergence: decision of the first dither | at most 24 | TRIM_DITHER | tt | schematic, trim bench in `signoff run` (CI) |
-| power with trim running | at most 3 mW | TRIM_POWER | tt | schematic, trim bench in `signoff run` (CI) |
-| residual_skew at every corner | at most 3 ps | TRIM_CORNERS | all four | schematic, trim bench in `signoff run` (CI) |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 2.31 ps (signed +2.31; 2.02 ps at the switch threshold) | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 27 (untrimmed skew −8.14 ps) | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
+| convergence: decision of the first dither | at most 24 | decision 13 (tt); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
+| power with trim running | at most 3 mW | 2.18 mW | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
+| residual_skew at every corner | at most 3 ps | not met: 13.28 ps at ss_hot and 11.31 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | ss_hot, ss_cold | schematic, trim bench with reltol 1e-4: ss_hot in a `signoff run` without rshunt, ss_cold by `signoff sim --corner ss_cold` with rshunt |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` |
-| detector offset without mismatch (mean of the flip) | \|mean\| + 3σ within ±1.2 ps | −0.72 (tt), −0.21 (ss_cold), −0.07 (ss_hot), −0.50 (ff_cold) ps | all four | schematic, offset bench with no mismatch, `signoff sim` |
-| detector_offset over 16 mismatch samples | within ±1.2 ps | not met: 5 samples at tt flip at −5.52 to 3.16 ps, and 11 of 16 flip outside the bisection span around their first estimate (estimates −13.3 to +7.6 ps) | tt | schematic, offset bench, `signoff sim --corner tt` |
+| detector offset without mismatch (flip of the nominal detector) | — | −0.72 (tt), −0.21 (ss_cold), −0.07 (ss_hot), −0.50 (ff_cold) ps | all four | schematic, offset bench with no mismatch, `signoff sim` |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: 5 samples at tt flip at −5.52 to 3.16 ps, and 11 of 16 flip outside the bisection span around their first estimate (estimates −13.3 to +7.6 ps) | tt | schematic, offset bench, `signoff sim --corner tt` |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in `signoff run` (CI) |
-| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V | tt | schematic, hold bench, `signoff sim --corner tt` |
-| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV | tt | schematic, hold bench, `signoff sim --corner tt` |
+| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
+| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
 | divide-by-4 phase error, no mismatch | — | at most 0.12 ps | all four | schematic, clkdiv4 bench, `signoff sim` at each corner |
 | sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
 | flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
@@ -71,7 +71,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread. The trim figure at tt is the CI's; the others come from the block runs named in the results table.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
@@ -79,5 +79,5 @@ CPU time of one run on one core, with one ngspice thread. The trim figure at tt 
 | dcde | 84 ns (33.5 frames) | about 50 s | 4 corners, and once more in a planted fault |
 | hold | 40.4 ns | 268 s (tt) | 4 corners |
 | offset | 5 decisions of about 30 ns | 8 to 10 min a sample (tt) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
-| trim | 400 ns or more | TRIM_CPU | 4 corners |
+| trim | about 400 ns at tt; 91 ns where the trim stops at decision 2 | about 16 s a simulated ns with reltol 1e-4 (30 ns check runs at tt); 15 CPU min at ss_cold for 91 ns | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
