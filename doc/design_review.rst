@@ -51,7 +51,8 @@ built yet.
      - mckd, psi and fck pass a replica of the phase path, so only the route, gate driver
        and sense line set the latency.
      - latency printed by the trim bench at every corner and by the dcde bench at codes
-       0 and 31
+       0 and 31. Not met yet: the trim bench prints 250 to 290 ps at ss_cold and ss_hot,
+       where the pulses vanish and the trim fails (listed in signoff/pending).
    * - R6
      - An rppd-dominated bank node scales by only 1.15 between ss_hot and ff_cold and
        misses the 16 ps needed above mid-code at ss_hot.

@@ -22,11 +22,11 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 2.31 ps (signed +2.31; 2.02 ps at the switch threshold) | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 27 (untrimmed skew −8.14 ps) | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
-| convergence: decision of the first dither | at most 24 | decision 13 (tt); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
-| power with trim running | at most 3 mW | 2.18 mW | tt | schematic, trim bench `signoff sim --corner tt`, reltol 1e-3 with a 20 ps step, engine before mission mode |
-| residual_skew at every corner | at most 3 ps | not met: 13.28 ps at ss_hot and 11.31 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | ss_hot, ss_cold | schematic, trim bench with reltol 1e-4: ss_hot in a `signoff run` without rshunt, ss_cold by `signoff sim --corner ss_cold` with rshunt |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.49 ps (signed +0.49; 0.59 ps at the switch threshold) | tt | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 25 (untrimmed skew −8.17 ps) | tt | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added |
+| convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added; ss_cold by `signoff sim` with rshunt |
+| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added |
+| residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.23 ps (ff_cold, code 22 from −4.75 ps); not met: 13.28 ps at ss_hot and 11.31 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench with reltol 1e-4: tt, ff_cold and ss_hot in a `signoff run` without rshunt, ss_cold by `signoff sim --corner ss_cold` with rshunt |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` |
