@@ -1,11 +1,11 @@
 Design review
 =============
 
-The architecture of wavealign was reviewed before design work by reading and by
-arithmetic, with no circuit simulation (R1 to R10). A second reading of the architecture
-and the specification added S1 and S2. Each finding below was worked into the design. The
-last column names the test or run that covers it, or says plainly that its part is not
-built yet.
+Findings R1 to R10 were found in the architecture before design work, by reading and by
+arithmetic, with no circuit simulation. A second reading of the architecture and the
+specification added S1 and S2, again with no simulation. Each finding below was worked
+into the design. The last column names the test or run that covers it, says where it is
+not met yet, or says plainly that its part is not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -22,17 +22,17 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.49 ps (signed +0.49; 0.59 ps at the switch threshold) | tt | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 25 (untrimmed skew −8.17 ps) | tt | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added |
-| convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added; ss_cold by `signoff sim` with rshunt |
-| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in a `signoff run` with reltol 1e-4 and a 5 ps step, before rshunt was added |
-| residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.23 ps (ff_cold, code 22 from −4.75 ps); not met: 13.28 ps at ss_hot and 11.31 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench with reltol 1e-4: tt, ff_cold and ss_hot in a `signoff run` without rshunt, ss_cold by `signoff sim --corner ss_cold` with rshunt |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.49 ps (signed +0.49; 0.59 ps at the switch threshold) | tt | schematic, `make typical` on a clean clone (trim bench at tt, reltol 1e-4, 5 ps step, rshunt 1 Tohm); the same figures came from a `signoff run` before rshunt was added |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 25 (untrimmed skew −8.17 ps) | tt | schematic, `make typical` on a clean clone (trim bench at tt, reltol 1e-4, 5 ps step, rshunt 1 Tohm); the same figures came from a `signoff run` before rshunt was added |
+| convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the CI's `signoff run` |
+| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, `make typical` on a clean clone (trim bench at tt, reltol 1e-4, 5 ps step, rshunt 1 Tohm); the same figures came from a `signoff run` before rshunt was added |
+| residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.23 ps (ff_cold, code 22 from −4.75 ps); not met: 13.28 ps at ss_hot and 11.31 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the CI's `signoff run` (reltol 1e-4, rshunt) |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` |
 | detector offset without mismatch (flip of the nominal detector) | — | −0.72 (tt), −0.21 (ss_cold), −0.07 (ss_hot), −0.50 (ff_cold) ps | all four | schematic, offset bench with no mismatch, `signoff sim` |
-| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: 5 samples at tt flip at −5.52 to 3.16 ps, and 11 of 16 flip outside the bisection span around their first estimate (estimates −13.3 to +7.6 ps) | tt | schematic, offset bench, `signoff sim --corner tt` |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in `signoff run` (CI) |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: 5 of 16 samples at tt flip inside the search (−5.52 to 3.16 ps) and 10 of 16 at ff_cold (−6.11 to 7.62 ps), the rest beyond it; none flips at ss_cold or ss_hot, where the pulses vanish | all four | schematic, offset bench in the CI's `signoff run` |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the CI's `signoff run` |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
 | p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
 | divide-by-4 phase error, no mismatch | — | at most 0.12 ps | all four | schematic, clkdiv4 bench, `signoff sim` at each corner |
@@ -71,7 +71,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` took 2 h 10 min on 8 cores and 926 CPU minutes, and ended in SIGNOFF OPEN.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
@@ -79,5 +79,5 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | dcde | 84 ns (33.5 frames) | about 50 s | 4 corners, and once more in a planted fault |
 | hold | 40.4 ns | 268 s (tt) | 4 corners |
 | offset | 5 decisions of about 30 ns | 8 to 10 min a sample (tt) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
-| trim | about 400 ns at tt; 91 ns where the trim stops at decision 2 | about 16 s a simulated ns with reltol 1e-4 (30 ns check runs at tt); 15 CPU min at ss_cold for 91 ns | 4 corners |
+| trim | 337 ns at tt (11 decisions and the frames to finish); 91 ns where the trim stops at decision 2 | 81 min at tt (`make typical`); 15 min at ss_cold | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
