@@ -18,6 +18,22 @@ DECISION_FRAMES = 11
 MAX_DECISIONS = 33
 CHANNELS = (2, 3, 4)
 
+# ngspice messages after which the run's data are not to be trusted
+FATAL = ("Timestep too small", "simulation aborted", "time is behind")
+# ngspice prints this when the 'stop when' condition ends the run, and otherwise when
+# the transient gives up
+GAVE_UP = "Too many iterations without convergence"
+
+
+def log_faults(text):
+    """Messages of a failed transient in an ngspice log."""
+    faults = [fatal for fatal in FATAL if fatal in text]
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if GAVE_UP in line and not (index > 0 and "condition met: stop" in lines[index - 1]):
+            faults.append(GAVE_UP)
+    return faults
+
 # Gate level at which the route's PMOS switch turns off. With its track node at 0.9 V,
 # the 10 um switch passes 1 uA at 10 mV across it with the gate at 0.45 V (tt, DC sweep).
 SWITCH_THRESHOLD_V = 0.45
@@ -78,14 +94,16 @@ def write_deck(path, env, skews, mask, codes, engine):
         "* wavealign trim run",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        # The run keeps the configuration's gear and reltol 1e-4: with reltol 1e-3 it
-        # stopped at 327 ns with 'timestep too small' (doc/notes). The print step of
-        # 5 ps caps the time step for the pump charge, as in the offset bench.
+        # Gear with reltol 3e-4: at tt it gave the same code (25), dither decision (11)
+        # and residual (0.49 ps) as the configuration's 1e-4 in 49 in place of 81 CPU
+        # minutes; 1e-3 stopped at tt with 'timestep too small' or a co-simulation out of
+        # step, with gear and with trap (doc/notes). The print step of 5 ps caps the time
+        # step for the pump charge, as in the offset bench.
         # At ss_cold the operating point failed: the hold node behind each open sampling
         # switch, Cs_a and Cs_b with the reset open, and stacked gate nodes are held only
         # by leakage at -40 C (doc/notes). 1 Tohm on every node defines them; on Cs it
         # drifts 0.2 uV over a window, against about 6 mV a ps of skew.
-        ".option rshunt=1e12",
+        ".option rshunt=1e12 reltol=3e-4",
         f".include {os.path.join(ROOT, 'design', 'wavealign.sp')}",
         f".include {os.path.join(ROOT, 'benches', 'route.sp')}",
     ]
@@ -256,6 +274,12 @@ def main(argv):
         run = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode != 0:
         sys.exit(f"trim: ngspice exited with {run.returncode}, see {work}/trim.log")
+    with open(os.path.join(work, "trim.log")) as log:
+        text = log.read()
+    # a transient that failed still lets the control section write its data
+    faults = log_faults(text)
+    if faults:
+        sys.exit(f"trim: ngspice reported '{faults[0]}', see {work}/trim.log")
 
     try:
         columns = measure.read_wrdata(os.path.join(work, "trim.txt"))

@@ -84,9 +84,12 @@ not met yet, or says plainly that its part is not built yet.
    * - R10
      - The offset search and the trim runs did not fit the CPU budget of CI.
      - major
-     - The trim run ends three frames after done, and the offset search takes five
-       decisions a sample.
-     - the CPU table in the README
+     - The trim run ends three frames after done. The offset search first took five
+       decisions a sample; at 2 to 2.5 CPU minutes a decision, CI ran past its two hours.
+       It now takes one decision at zero skew, six 3 ns strobes that bisect the
+       comparator's threshold in the same sample, and decisions along the secant to that
+       threshold, two to four in all.
+     - the CPU table in the README, and the CI time of each landing
    * - S1
      - The retimed rst rises on the fck edge on which the engine reads p. A routed engine,
        clocked later by its tree, would read p after rst had cleared it, read 0 every time

@@ -112,5 +112,22 @@ class TrimFiguresTest(unittest.TestCase):
             trim.figures(columns, VDD, [True, False, False])
 
 
+class LogFaultsTest(unittest.TestCase):
+    STOP = "39: condition met: stop  when v(finish) > 0.6\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+
+    def test_stop_condition_is_not_a_fault(self):
+        self.assertEqual(trim.log_faults("Circuit: wavealign trim run\n" + self.STOP), [])
+
+    def test_giving_up_without_the_stop_is_a_fault(self):
+        text = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+        self.assertEqual(trim.log_faults(text), [trim.GAVE_UP])
+
+    def test_fatal_messages(self):
+        for message in ("doAnalyses: TRAN:  Timestep too small; time = 3.27e-07",
+                        "Instance: aengine   Message: XSPICE time is behind vtime:"):
+            with self.subTest(message=message):
+                self.assertTrue(trim.log_faults(message + "\n" + self.STOP))
+
+
 if __name__ == "__main__":
     unittest.main()

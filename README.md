@@ -30,8 +30,8 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` |
-| detector offset without mismatch (flip of the nominal detector) | — | −0.72 (tt), −0.21 (ss_cold), −0.07 (ss_hot), −0.50 (ff_cold) ps | all four | schematic, offset bench with no mismatch, `signoff sim` |
-| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: 5 of 16 samples at tt flip inside the search (−5.52 to 3.16 ps) and 10 of 16 at ff_cold (−6.11 to 7.62 ps), the rest beyond it; none flips at ss_cold or ss_hot, where the pulses vanish | all four | schematic, offset bench in the CI's `signoff run` |
+| detector offset without mismatch (flip of the nominal detector) | — | −0.63 (tt), −0.12 (ss_cold), +0.04 (ss_hot), −0.65 (ff_cold) ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: the first samples flip 7 to 12 ps from zero (tt seeds 1 and 2: +11.45 and −11.55 ps; ss_cold seed 1: +6.92 ps; ff_cold seed 1: +12.56 ps), with comparator thresholds of −2 to −6 mV | all four | schematic, offset bench on single samples outside sign-off (`benches/offset.py` with the sample's netlist) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the CI's `signoff run` |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
 | p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
@@ -78,6 +78,6 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | clkdiv4 | 9.2 ns | 44 s | none (no row reads it); `signoff sim signoff/wavealign.toml clkdiv4` runs it |
 | dcde | 84 ns (33.5 frames) | about 50 s | 4 corners, and once more in a planted fault |
 | hold | 40.4 ns | 268 s (tt) | 4 corners |
-| offset | 5 decisions of about 30 ns | 8 to 10 min a sample (tt) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
+| offset | 2 to 4 decisions of 28 ns and six strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples at each corner, outside sign-off, with up to 7 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
 | trim | 337 ns at tt (11 decisions and the frames to finish); 91 ns where the trim stops at decision 2 | 81 min at tt (`make typical`); 15 min at ss_cold | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
