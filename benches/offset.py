@@ -44,9 +44,10 @@ NEAR_PS = 0.2
 MAX_DECISIONS = 5
 # every secant gain must lie within this factor of the design gain
 GAIN_FACTOR = 5.0
-# threshold search: +-16 mV in six halvings leaves 0.5 mV, under 0.12 ps at every corner
-THRESHOLD_SPAN_MV = 16.0
-THRESHOLD_STEPS = 6
+# threshold search: +-32 mV in seven halvings leaves 0.5 mV, under 0.12 ps at every
+# corner (the first CI run met thresholds of -14.75 to +14.25 mV, and one beyond 16)
+THRESHOLD_SPAN_MV = 32.0
+THRESHOLD_STEPS = 7
 # a decision may lie this close to the threshold and still disagree with it
 AGREEMENT_MV = 0.5
 # the short runs must start from the operating point of the decisions: the same

@@ -86,7 +86,7 @@ not met yet, or says plainly that its part is not built yet.
      - major
      - The trim run ends three frames after done. The offset search first took five
        decisions a sample; at 2 to 2.5 CPU minutes a decision, CI ran past its two hours.
-       It now takes one decision at zero skew, six 3 ns strobes that bisect the
+       It now takes one decision at zero skew, seven 3 ns strobes that bisect the
        comparator's threshold in the same sample, and decisions along the secant to that
        threshold, two to four in all.
      - the CPU table in the README, and the CI time of each landing

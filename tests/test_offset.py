@@ -135,7 +135,7 @@ class Flip(unittest.TestCase):
 
 class Threshold(unittest.TestCase):
     def test_threshold_of_either_sign(self):
-        for threshold in (4.3, -4.3, 0.0, 0.2, -15.1):
+        for threshold in (4.3, -4.3, 0.0, 0.2, -15.1, 27.3):
             with self.subTest(threshold_mv=threshold):
                 detector = SyntheticDetector(0.0, threshold_mv=threshold)
                 found, width = offset.find_threshold(detector.strobe)
@@ -149,7 +149,7 @@ class Threshold(unittest.TestCase):
         self.assertLessEqual(abs(found - 2.0), width / 2 + 1e-9)
 
     def test_threshold_beyond_the_span_fails(self):
-        for threshold in (20.0, -20.0):
+        for threshold in (1.25 * offset.THRESHOLD_SPAN_MV, -1.25 * offset.THRESHOLD_SPAN_MV):
             with self.subTest(threshold_mv=threshold):
                 detector = SyntheticDetector(0.0, threshold_mv=threshold)
                 with self.assertRaises(offset.OffsetError):
@@ -159,7 +159,7 @@ class Threshold(unittest.TestCase):
         answers = iter([(1, 0.0), (0, -8.0), (None, -4.1)])
         found, width = offset.find_threshold(lambda dv: next(answers))
         self.assertEqual(found, -4.1)
-        self.assertEqual(width, 8.0)
+        self.assertEqual(width, offset.THRESHOLD_SPAN_MV / 2)
 
     def test_one_below_a_zero_fails(self):
         answers = iter([(1, -3.0), (0, 2.0)])

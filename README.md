@@ -22,19 +22,19 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.49 ps (signed +0.49; 0.59 ps at the switch threshold) | tt | schematic, `make typical` on a clean clone (trim bench at tt, reltol 1e-4, 5 ps step, rshunt 1 Tohm); the same figures came from a `signoff run` before rshunt was added |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 25 (untrimmed skew −8.17 ps) | tt | schematic, `make typical` on a clean clone (trim bench at tt, reltol 1e-4, 5 ps step, rshunt 1 Tohm); the same figures came from a `signoff run` before rshunt was added |
-| convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the CI's `signoff run` |
-| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, `make typical` on a clean clone (trim bench at tt, reltol 1e-4, 5 ps step, rshunt 1 Tohm); the same figures came from a `signoff run` before rshunt was added |
-| residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.23 ps (ff_cold, code 22 from −4.75 ps); not met: 13.28 ps at ss_hot and 11.31 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the CI's `signoff run` (reltol 1e-4, rshunt) |
-| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
-| dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner |
-| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.49 ps (signed +0.49; 0.57 ps at the switch threshold) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 25 (untrimmed skew −8.06 ps) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.24 ps (ff_cold, code 22 from −4.62 ps); not met: 13.30 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
+| dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
+| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | detector offset without mismatch (flip of the nominal detector) | — | −0.63 (tt), −0.12 (ss_cold), +0.04 (ss_hot), −0.65 (ff_cold) ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner |
-| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: the first samples flip 7 to 12 ps from zero (tt seeds 1 and 2: +11.45 and −11.55 ps; ss_cold seed 1: +6.92 ps; ff_cold seed 1: +12.56 ps), with comparator thresholds of −2 to −6 mV | all four | schematic, offset bench on single samples outside sign-off (`benches/offset.py` with the sample's netlist) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the CI's `signoff run` |
-| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
-| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean and σ of the flips +0.06 and 7.11 ps (tt), −0.66 and 5.46 (ss_cold), −0.13 and 5.90 (ss_hot, 15 samples; in one the comparator's threshold lay beyond ±16 mV), +0.90 and 7.12 ps (ff_cold); flips from −11.8 to +12.6 ps, comparator thresholds from −14.75 to +14.25 mV | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (threshold search over ±16 mV, since widened to ±32 mV) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
+| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
+| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | divide-by-4 phase error, no mismatch | — | at most 0.12 ps | all four | schematic, clkdiv4 bench, `signoff sim` at each corner |
 | sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
 | flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
@@ -71,13 +71,13 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` took 2 h 10 min on 8 cores and 926 CPU minutes, and ended in SIGNOFF OPEN.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of f0d08ff with an empty HOME took 1 h 07 min on 8 cores and 483 CPU minutes, and ended in SIGNOFF OPEN; the run before it, with five whole decisions an offset sample and the trim at reltol 1e-4, took 2 h 10 min and 926 CPU minutes, past CI's limit of two hours.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
 | clkdiv4 | 9.2 ns | 44 s | none (no row reads it); `signoff sim signoff/wavealign.toml clkdiv4` runs it |
 | dcde | 84 ns (33.5 frames) | about 50 s | 4 corners, and once more in a planted fault |
 | hold | 40.4 ns | 268 s (tt) | 4 corners |
-| offset | 2 to 4 decisions of 28 ns and six strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples at each corner, outside sign-off, with up to 7 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
-| trim | 337 ns at tt (11 decisions and the frames to finish); 91 ns where the trim stops at decision 2 | 81 min at tt (`make typical`); 15 min at ss_cold | 4 corners |
+| offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
+| trim | 337 ns at tt (11 decisions and the frames to finish); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run, with all cores busy, tt and ff_cold ended 50 to 58 min after the start and ss_cold and ss_hot within 21 min | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
