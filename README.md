@@ -31,7 +31,7 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | detector offset without mismatch (flip of the nominal detector) | — | −0.63 (tt), −0.12 (ss_cold), +0.04 (ss_hot), −0.65 (ff_cold) ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner |
-| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean and σ of the flips +0.06 and 7.11 ps (tt), −0.66 and 5.46 (ss_cold), −0.13 and 5.90 (ss_hot, 15 samples; in one the comparator's threshold lay beyond ±16 mV), +0.90 and 7.12 ps (ff_cold); flips from −11.8 to +12.6 ps, comparator thresholds from −14.75 to +14.25 mV | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (threshold search over ±16 mV, since widened to ±32 mV) |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −21.28 to +21.40 ps (tt), −17.06 to +15.73 (ss_cold), −17.89 to +17.04 (ss_hot), −20.46 to +22.26 ps (ff_cold); single flips from −11.8 to +12.6 ps, comparator thresholds from −16.75 to +14.25 mV; two to four decisions a sample | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 20cac37 |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
@@ -71,7 +71,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of f0d08ff with an empty HOME took 1 h 07 min on 8 cores and 483 CPU minutes, and ended in SIGNOFF OPEN; the run before it, with five whole decisions an offset sample and the trim at reltol 1e-4, took 2 h 10 min and 926 CPU minutes, past CI's limit of two hours.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 20cac37 with an empty HOME took 49 min on 8 cores and 367 CPU minutes, and ended in SIGNOFF OPEN; on f0d08ff, which differs only in the offset bench's threshold span, it took 1 h 07 min and 483 CPU minutes. The run before both, with five whole decisions an offset sample and the trim at reltol 1e-4, took 2 h 10 min and 926 CPU minutes, past CI's limit of two hours.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|

@@ -11,3 +11,5 @@ Fix, in the offset bench:
 Checked against whole-decision searches on the same samples (schematic, runs outside sign-off): tt seed 2 gave -11.55 ps against a flip between -11.59 and -11.29 ps; ss_cold seed 1 6.92 ps against 6.88 to 7.18 ps; ff_cold seed 1 12.56 ps against 12.44 to 12.59 ps; tt seed 1 11.45 ps, where the old search had p = 1 down to 11.98 ps and stopped. A sample now takes two to four decisions and the strobes, 250 to 450 CPU seconds.
 
 With six strobes, `.ci/run` on a clean clone (commit f0d08ff, empty HOME) took 1 h 07 min on 8 cores and 483 CPU minutes, and ended in SIGNOFF OPEN; the spec group took 3948 s, its longest run the trim at tt. 63 of the 64 offset samples gave a flip, with two to four decisions each. They show why the offset row is so far off: the comparator's thresholds spread over -14.75 to +14.25 mV (and one beyond 16 mV at ss_hot), against about 1 mV for its design, and the flips over -11.8 to +12.6 ps. Both stay in the detector's rows of signoff/pending.
+
+With seven strobes over +-32 mV, `.ci/run` on a clean clone of 20cac37 with an empty HOME took 49 min on 8 cores and 367 CPU minutes and ended in SIGNOFF OPEN. All 64 samples gave a flip; the ss_hot sample whose threshold lay beyond 16 mV flipped at -4.91 ps with a threshold of -16.75 mV.
