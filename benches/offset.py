@@ -204,45 +204,36 @@ def threshold_measures():
     ] + signature_lines())
 
 
-def write_threshold_deck(path, ca_v, cb_v, header, netlist, vdd, tstep_ps=TSTEP_PS):
-    stop = fck_edge_ps(1) + THRESHOLD_READ_PS + 100.0
+def _write(path, skew_ps, controls, measures, initial, saves, stop_ps, header, netlist, tstep_ps):
     with open(TEMPLATE) as handle:
         template = string.Template(handle.read())
     text = template.substitute(
         header=header,
         netlist=netlist,
-        skew_ps="0",
+        skew_ps=skew_ps,
         phases=phase_sources(),
-        controls=threshold_controls(),
-        measures=threshold_measures(),
-        initial=threshold_initial(vdd, ca_v, cb_v),
-        saves="v(xdut.ca) v(xdut.cb) v(p)",
+        controls=controls,
+        measures=measures,
+        initial=initial,
+        saves=saves,
         tstep=f"{tstep_ps}p",
-        tstop=f"{stop:.1f}p",
+        tstop=f"{stop_ps:.1f}p",
     )
     with open(path, "w") as handle:
         handle.write(text)
+
+
+def write_threshold_deck(path, ca_v, cb_v, header, netlist, vdd, tstep_ps=TSTEP_PS):
+    stop = fck_edge_ps(1) + THRESHOLD_READ_PS + 100.0
+    _write(path, "0", threshold_controls(), threshold_measures(), threshold_initial(vdd, ca_v, cb_v),
+           "v(xdut.ca) v(xdut.cb) v(p)", stop, header, netlist, tstep_ps)
 
 
 def write_deck(path, skew_ps, header, netlist, vdd, tstep_ps=TSTEP_PS):
     last = STROBE_FRAME + 1
     stop = fck_edge_ps(last + 1) + 100.0
-    with open(TEMPLATE) as handle:
-        template = string.Template(handle.read())
-    text = template.substitute(
-        header=header,
-        netlist=netlist,
-        skew_ps=f"{skew_ps:.6f}",
-        phases=phase_sources(),
-        controls=control_sources(last + 1),
-        measures=measure_lines(),
-        initial=initial_lines(vdd),
-        saves="v(xdut.ca) v(xdut.cb) v(xdut.vcm) v(p) v(sense1) v(mckd)",
-        tstep=f"{tstep_ps}p",
-        tstop=f"{stop:.1f}p",
-    )
-    with open(path, "w") as handle:
-        handle.write(text)
+    _write(path, f"{skew_ps:.6f}", control_sources(last + 1), measure_lines(), initial_lines(vdd),
+           "v(xdut.ca) v(xdut.cb) v(xdut.vcm) v(p) v(sense1) v(mckd)", stop, header, netlist, tstep_ps)
 
 
 def parse_measures(text, required=REQUIRED):
