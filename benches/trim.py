@@ -2,6 +2,7 @@
 """Whole-macro trim run: wavealign on transistors, trim_engine in d_cosim."""
 
 import argparse
+import bisect
 import os
 import subprocess
 import sys
@@ -187,6 +188,26 @@ def edge_pair_skew(reference_edges, channel_edges, channel, limit):
     return measure.skew_ps(reference_time, channel_time, channel - 1)
 
 
+def code_at(columns, channel, half, at):
+    """Code of a channel at time at, from its five code bits."""
+    index = bisect.bisect_right(columns["time"], at) - 1
+    if index < 0:
+        raise measure.MeasureError(f"no sample of the code before {at}")
+    return sum(int(columns[f"v(c{channel}_{bit})"][index] > half) << bit for bit in range(5))
+
+
+def first_dither(sequence):
+    """Decision that first makes the code dither, C[k+1] = C[k-1] != C[k], or None.
+
+    sequence holds the code that each decision's window saw, then the code after the last
+    decision, so sequence[k] is C[k] and decision k + 1 produced C[k + 1].
+    """
+    for k in range(1, len(sequence) - 1):
+        if sequence[k + 1] == sequence[k - 1] != sequence[k]:
+            return k + 1
+    return None
+
+
 def figures(columns, vdd, mask):
     time = columns["time"]
     half = 0.5 * vdd
@@ -209,7 +230,6 @@ def figures(columns, vdd, mask):
             continue
         frozen = measure.crossing_after(time, columns[f"v(frozen{channel})"], half, "rise", 0.0)
         taken = [edge for edge in strobes if channel_start < edge < frozen]
-        decisions.append(len(taken))
         channel_start = frozen
 
         reference_50 = rising_edges(columns, "gate1", half)
@@ -220,7 +240,13 @@ def figures(columns, vdd, mask):
         untrimmed = edge_pair_skew(reference_50, channel_50, channel, taken[0] if taken else frozen)
         signed = edge_pair_skew(reference_50, channel_50, channel, finish)
         at_threshold = edge_pair_skew(reference_threshold, channel_threshold, channel, finish)
-        code = sum(int(columns[f"v(c{channel}_{bit})"][-1] > half) << bit for bit in range(5))
+        code = code_at(columns, channel, half, time[-1])
+        sequence = [code_at(columns, channel, half, edge) for edge in taken] + [code]
+        dither = first_dither(sequence)
+        if dither is not None:
+            result[f"dither_decision{channel}"] = dither
+        decisions.append(dither)
+        result[f"decisions{channel}"] = len(taken)
 
         result[f"untrimmed_skew{channel}_ps"] = untrimmed
         result[f"residual{channel}_signed_ps"] = signed
@@ -237,7 +263,11 @@ def figures(columns, vdd, mask):
     result["residual_signed_ps"] = worst_signed
     result["residual_threshold_ps"] = abs(worst_threshold)
     result["threshold_gap_ps"] = max(abs(signed - threshold_skew) for signed, threshold_skew in residuals)
-    result["dither_decision"] = max(decisions)
+    result["out_of_range"] = int(columns["v(out_of_range)"][-1] > half)
+    # A channel that froze on a rail, or after the last decision without a dither,
+    # gives no convergence figure, so the row fails on it.
+    if None not in decisions:
+        result["dither_decision"] = max(decisions)
 
     # supply power over the trim, whole frames from the first decision to done
     frames = int((done - trim_from) / FRAME)

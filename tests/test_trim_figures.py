@@ -38,19 +38,40 @@ def sample(points, times):
     return values
 
 
-def columns_for(skews_ps, frames=60, codes=(23, 16, 16), current=-1e-3):
-    """A run whose channels 2 to 4 carry fixed skews in ps, trimmed channel by channel."""
+def code_steps(sequence, strobes):
+    """Breakpoints of one code bit list: sequence[k] holds from strobe k's read one frame later."""
+    changes = [strobe + FRAME for strobe in strobes]
+    return sequence[0], list(zip(changes, sequence[1:]))
+
+
+def bit_points(sequence, strobes, bit):
+    start, changes = code_steps(sequence, strobes)
+    level = VDD if start >> bit & 1 else 0.0
+    points = [(0.0, level)]
+    for at, code in changes:
+        new_level = VDD if code >> bit & 1 else 0.0
+        points += [(at, level), (at + EDGE, new_level)]
+        level = new_level
+    return points + [(1.0, level)]
+
+
+def columns_for(skews_ps, frames=60, codes=((16, 17, 18, 17), (16,), (16,)), current=-1e-3,
+                out_of_range=False):
+    """A run whose channels 2 to 4 carry fixed skews in ps, trimmed channel by channel.
+
+    codes gives each channel's code in each decision and then its final code."""
     first = 1e-9
     frame_starts = [first + frame * FRAME for frame in range(frames)]
+    strobes = [first + (11 * k + 10) * FRAME + 0.2e-9 for k in range(1, 4)]
     signals = {
         "gate1": square(frame_starts, 2 * SLOT),
         "xtop.mckd": square([first + slot * SLOT - 150e-12 for slot in range(4 * frames)], SLOT / 2),
         "sense1": square([start + 10e-12 for start in frame_starts], 2 * SLOT),
         "pd": step(5e-9, high_first=True),
-        "stb": square([first + (11 * k + 10) * FRAME + 0.2e-9 for k in range(1, 4)], FRAME - 0.1e-9),
+        "stb": square(strobes, FRAME - 0.1e-9),
         "done": step(first + 50 * FRAME),
         "finish": step(first + 54 * FRAME),
-        "out_of_range": step(1.0),
+        "out_of_range": step(first + 46 * FRAME if out_of_range else 1.0),
     }
     for index, channel in enumerate((2, 3, 4)):
         skew = skews_ps[index] * 1e-12
@@ -59,8 +80,7 @@ def columns_for(skews_ps, frames=60, codes=(23, 16, 16), current=-1e-3):
         signals[f"sense{channel}"] = square([start + 10e-12 for start in starts], 2 * SLOT)
         signals[f"frozen{channel}"] = step(first + (46 + index) * FRAME)
         for bit in range(5):
-            level = VDD if codes[index] >> bit & 1 else 0.0
-            signals[f"c{channel}_{bit}"] = [(0.0, level), (1.0, level)]
+            signals[f"c{channel}_{bit}"] = bit_points(codes[index], strobes, bit)
 
     times = sorted({t for points in signals.values() for t, _ in points if t <= first + frames * FRAME})
     columns = {"time": times}
@@ -94,10 +114,48 @@ class TrimFiguresTest(unittest.TestCase):
 
     def test_code_power_decisions_and_latency(self):
         result = trim.figures(columns_for((0.0, 0.0, 0.0), current=-2e-3), VDD, [True, False, False])
-        self.assertEqual(result["code2"], 23)
+        self.assertEqual(result["code2"], 17)
         self.assertAlmostEqual(result["power_mw"], 2.4, places=6)
         self.assertEqual(result["dither_decision"], 3)
+        self.assertEqual(result["decisions2"], 3)
+        self.assertEqual(result["out_of_range"], 0)
         self.assertAlmostEqual(result["latency_min_ps"], 160.0, places=3)
+
+    def test_early_dither_is_its_decision(self):
+        codes = ((16, 17, 16, 16), (16,), (16,))
+        result = trim.figures(columns_for((0.0, 0.0, 0.0), codes=codes), VDD, [True, False, False])
+        self.assertEqual(result["dither_decision"], 2)
+
+    def test_freeze_on_the_rail_gives_no_convergence(self):
+        codes = ((29, 30, 31, 31), (16,), (16,))
+        result = trim.figures(columns_for((9.0, 0.0, 0.0), codes=codes, out_of_range=True),
+                              VDD, [True, False, False])
+        self.assertEqual(result["out_of_range"], 1)
+        self.assertEqual(result["code2"], 31)
+        self.assertNotIn("dither_decision", result)
+        self.assertNotIn("dither_decision2", result)
+
+    def test_code_that_never_moved_gives_no_convergence(self):
+        codes = ((16, 16, 16, 16), (16,), (16,))
+        result = trim.figures(columns_for((0.0, 0.0, 0.0), codes=codes), VDD, [True, False, False])
+        self.assertNotIn("dither_decision", result)
+
+    def test_one_channel_without_dither_withholds_the_figure(self):
+        codes = ((16, 17, 18, 17), (16, 15, 14, 13), (16,))
+        result = trim.figures(columns_for((0.0, 0.0, 0.0), codes=codes), VDD, [True, True, False])
+        self.assertEqual(result["dither_decision2"], 3)
+        self.assertNotIn("dither_decision", result)
+
+
+class FirstDitherTest(unittest.TestCase):
+
+    def test_sequences(self):
+        self.assertEqual(trim.first_dither([16, 17, 16]), 2)
+        self.assertEqual(trim.first_dither([16, 15, 14, 15]), 3)
+        self.assertIsNone(trim.first_dither([16, 17, 18, 19]))
+        self.assertIsNone(trim.first_dither([31, 31, 31, 31, 31]))
+        self.assertIsNone(trim.first_dither([16]))
+        self.assertIsNone(trim.first_dither([]))
 
     def test_missing_finish_fails(self):
         columns = columns_for((-8.0, 0.0, 0.0))
