@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all typical test rtl logic unit pending clean
+.PHONY: all typical trim-pd test rtl logic unit pending clean
 
 all: test
 
@@ -14,6 +14,10 @@ typical: rtl
 	@mkdir -p $(BUILD)
 	$(SIGNOFF) sim signoff/wavealign.toml trim --corner tt | tee $(BUILD)/typical.log
 	@$(PYTHON) scripts/typical_summary.py $(BUILD)/typical.log
+
+# channel 2 trimmed at ss_cold after 300 ns in power-down, recorded in runs/
+trim-pd: rtl
+	$(PYTHON) scripts/record_run.py trim_pd ss_cold
 
 # engine: Icarus compile and a generic synthesis with no latch allowed
 rtl:

@@ -48,6 +48,8 @@ def parse_arguments(argv):
                         help="trim_mask as three bits, channel 4 first")
     parser.add_argument("--codes", default="16 16 16",
                         help="stored codes of channels 2 to 4")
+    parser.add_argument("--power-down-ns", type=float, default=0.0,
+                        help="hold mission mode, and so pd, from the start for this long")
     arguments = parser.parse_args(argv)
 
     skews = [float(value) for value in arguments.skew.split()]
@@ -59,7 +61,9 @@ def parse_arguments(argv):
     if any(code < 0 or code > 31 for code in codes):
         parser.error("codes lie in 0 to 31")
     mask = [arguments.mask[2 - index] == "1" for index in range(3)]
-    return skews, mask, codes
+    if not 0 <= arguments.power_down_ns <= 2000:
+        parser.error("--power-down-ns lies in 0 to 2000")
+    return skews, mask, codes, arguments.power_down_ns
 
 
 def environment():
@@ -74,16 +78,18 @@ def digital_levels(vdd):
     return f"in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12"
 
 
-def write_deck(path, env, skews, mask, codes, engine):
+def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0):
     vdd = float(env["SIGNOFF_VDD"])
-    stop = (12 + DECISION_FRAMES * MAX_DECISIONS * sum(mask) + 8) * FRAME
+    stop = (12 + DECISION_FRAMES * MAX_DECISIONS * sum(mask) + 8) * FRAME + power_down_ns * 1e-9
+    # start must rise after mission mode ends, because the engine ignores it in mission mode
+    start_ns = max(14.0, power_down_ns + 5.0)
 
     code_bits = []
     for channel_index in range(3):
         value = codes[channel_index]
         code_bits += ["one" if value >> bit & 1 else "zero" for bit in range(5)]
     mask_bits = ["one" if bit else "zero" for bit in mask]
-    engine_inputs = ["dfck", "drst_n", "dstart"] + mask_bits + ["dp"] + code_bits + ["zero"]
+    engine_inputs = ["dfck", "drst_n", "dstart"] + mask_bits + ["dp"] + code_bits + ["dmission"]
 
     pins = [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
     pins += ["sel2", "sel3", "sel4", "rst", "int1", "intn", "stb", "pd"]
@@ -117,8 +123,10 @@ def write_deck(path, env, skews, mask, codes, engine):
         "Vrstb rstb_source 0 pwl(0 0 2n 0 2.03n {vdd})",
         "Rrstb rstb_source rstb 1k",
         "Vrst_n rst_n 0 pwl(0 0 8n 0 8.03n {vdd})",
-        "Vstart start 0 pwl(0 0 14n 0 14.03n {vdd})",
+        f"Vstart start 0 pwl(0 0 {start_ns}n 0 {start_ns + 0.03}n {{vdd}})",
         "Ibias vdd ibias 20u",
+        (f"Vmission mission 0 pwl(0 {{vdd}} {power_down_ns}n {{vdd}} {power_down_ns + 0.03}n 0)"
+         if power_down_ns > 0 else "Vmission mission 0 0"),
         "",
         "* macro",
         "Xtop mck rstb ibias " + " ".join(pins[:15]),
@@ -134,7 +142,7 @@ def write_deck(path, env, skews, mask, codes, engine):
     lines += [
         "",
         "* trim engine",
-        "Aclock [fck p rst_n start] [dfck dp drst_n dstart] sense_bridge",
+        "Aclock [fck p rst_n start mission] [dfck dp drst_n dstart dmission] sense_bridge",
         f".model sense_bridge adc_bridge {digital_levels(vdd)}",
         "Aone one tie_high",
         ".model tie_high d_pullup",
@@ -288,7 +296,7 @@ def figures(columns, vdd, mask):
 
 
 def main(argv):
-    skews, mask, codes = parse_arguments(argv)
+    skews, mask, codes, power_down_ns = parse_arguments(argv)
     env = environment()
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -299,7 +307,7 @@ def main(argv):
                     os.path.join(ROOT, "benches", "trim_engine_cosim.sv")], check=True)
 
     deck = os.path.join(work, "trim.sp")
-    write_deck(deck, env, skews, mask, codes, engine)
+    write_deck(deck, env, skews, mask, codes, engine, power_down_ns)
     with open(os.path.join(work, "trim.log"), "w") as log:
         run = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode != 0:
