@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build
 
-.PHONY: all typical test rtl logic unit pending clean
+.PHONY: all typical test rtl logic unit pending crossed clean
 
 all: test
 
@@ -37,6 +37,15 @@ test: rtl unit
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# shortest bench of each block at the crossed corners, once and outside CI
+CROSSED_BENCHES := clkdiv4 dcde hold settle offset
+CROSSED_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
+crossed:
+	@mkdir -p $(BUILD)
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		--samples 0 -j 2 --out $(BUILD)/crossed > $(BUILD)/crossed.log 2>&1; \
+		status=$$?; cat $(BUILD)/crossed.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

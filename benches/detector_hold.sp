@@ -60,8 +60,12 @@ Xsel4 sel4_s sel4 vdd vss bench_drive
 Vpd pd_s 0 PWL(0.0p {0*vdd} 33035.0p {0*vdd} 33065.0p {1*vdd})
 Xpd pd_s pd vdd vss bench_drive
 
-Ibias 0 ibias 20u
-Rbias ibias 0 10meg
+* bias current from a bench mirror on the bench supply, so that it stops at
+* its compliance when the detector opens ibias and never reaches vdut
+Iref bref 0 20u
+XMr1 bref bref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+XMr2 ibias_m bref vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+Vbias ibias_m ibias 0
 
 * retiming flops and the SR latch start as in a reset frame, rst_r high
 .ic v(xdut.xrt.xf1.c)=0
@@ -82,14 +86,20 @@ XNl pl p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .meas tran p_held min v(p) from=30420.0p to=32880.0p
 .meas tran p_after_pd find v(p) at=34050.0p
 .meas tran nbias_on find v(xdut.nbias) at=27900.0p
-.meas tran nbias_pd find v(xdut.nbias) at=40400.0p
+.meas tran nbias_pd find v(xdut.nbias) at=60400.0p
 
 * detector supply current through a window and in power-down
 .meas tran idd_window avg i(Vdut) from=5400.0p to=27900.0p
-.meas tran idd_pd avg i(Vdut) from=37900.0p to=40400.0p
+.meas tran idd_pd avg i(Vdut) from=55400.0p to=60400.0p
 .meas tran detector_power_mw param='-idd_window*vdd*1e3'
 .meas tran pd_power_uw param='-idd_pd*vdd*1e6'
 
-.save v(p) v(xdut.nbias) i(Vdut)
-.tran 2.5p 40420.0p
+* what the bench mirror still gives into ibias in power-down
+.meas tran ibias_window avg i(Vbias) from=5400.0p to=27900.0p
+.meas tran ibias_pd avg i(Vbias) from=55400.0p to=60400.0p
+.meas tran ibias_window_ua param='ibias_window*1e6'
+.meas tran ibias_pd_ua param='ibias_pd*1e6'
+
+.save v(p) v(xdut.nbias) i(Vdut) i(Vbias)
+.tran 2.5p 60420.0p
 .end
