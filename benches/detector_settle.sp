@@ -82,6 +82,7 @@ Bdvm dvm 0 V='abs(v(vcm) - v(vcm_f))*1e3'
 .meas tran pbias_final find v(pbias_f) at='tend*1p'
 .meas tran vcp_final find v(vcp_f) at='tend*1p'
 .meas tran vcn_final find v(vcn_f) at='tend*1p'
+.meas tran vcm_final find v(vcm_f) at='tend*1p'
 .meas tran vcp_final_window find v(vcp_f) at='(tpd + hold*frame)*1p'
 .meas tran final_drift_mv param='1e3*abs(vcp_final - vcp_final_window)'
 .meas tran nbias_end_mv find v(dnb) at='tend*1p'
