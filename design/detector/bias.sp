@@ -24,9 +24,9 @@ XMpcn vcn vcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMcn vcn vcn vss vss sg13_lv_nmos w=0.9u l=2u ng=1
 
 * power-down parking
-* With nbias off, vcp and vcn would drift to the rails through the diodes in
-* subthreshold, drawing tens of uA for microseconds from the decoupling. The
-* switches park them at once, at the rail where the decoupling sees no bias.
+* With nbias off, vcp and vcn drift to the rails through the diodes in
+* subthreshold, and the decoupling makes that tens of uA for hundreds of ns.
+* The switches park them at once, at the rail where the decoupling sees no bias.
 XMcpoff vcp pdb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XMcnoff vcn pd vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
