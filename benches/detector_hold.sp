@@ -88,6 +88,14 @@ XNl pl p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .meas tran nbias_on find v(xdut.nbias) at=27900.0p
 .meas tran nbias_pd find v(xdut.nbias) at=60400.0p
 
+* cascode gate levels through the window, change in mV
+.meas tran vcp_start find v(xdut.vcp) at=5400.0p
+.meas tran vcp_end find v(xdut.vcp) at=27900.0p
+.meas tran vcn_start find v(xdut.vcn) at=5400.0p
+.meas tran vcn_end find v(xdut.vcn) at=27900.0p
+.meas tran vcp_window_mv param='(vcp_end - vcp_start)*1e3'
+.meas tran vcn_window_mv param='(vcn_end - vcn_start)*1e3'
+
 * detector supply current through a window and in power-down
 .meas tran idd_window avg i(Vdut) from=5400.0p to=27900.0p
 .meas tran idd_pd avg i(Vdut) from=55400.0p to=60400.0p
@@ -100,6 +108,6 @@ XNl pl p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .meas tran ibias_window_ua param='ibias_window*1e6'
 .meas tran ibias_pd_ua param='ibias_pd*1e6'
 
-.save v(p) v(xdut.nbias) i(Vdut) i(Vbias)
+.save v(p) v(xdut.nbias) v(xdut.vcp) v(xdut.vcn) i(Vdut) i(Vbias)
 .tran 2.5p 60420.0p
 .end

@@ -7,10 +7,12 @@ wavealign skew detector, bias recovery after power-down
 .include $ROOT/design/detector/capacitors.sp
 .include $ROOT/design/detector/vcm.sp
 
-* pd falls at tpd, and the first window is taken 40 frames later, where the
-* engine ends its reset hold
+* the network runs from its operating point, pd rises at ton and falls at tpd,
+* and the first window is taken 40 frames later, where the engine ends its
+* reset hold
 .param frame = 2500
-.param tpd = 5000
+.param ton = 5000
+.param tpd = 1005000
 .param hold = 40
 .param edge = 30
 .param tend = 'tpd + 1200*frame'
@@ -39,7 +41,7 @@ Vss vss 0 0
 Vdut vdut 0 {vdd}
 Vfinal vfinal 0 {vdd}
 
-Vpd pd_s 0 PWL(0 {vdd} '(tpd - edge/2)*1p' {vdd} '(tpd + edge/2)*1p' 0)
+Vpd pd_s 0 PWL(0 0 '(ton - edge/2)*1p' 0 '(ton + edge/2)*1p' {vdd} '(tpd - edge/2)*1p' {vdd} '(tpd + edge/2)*1p' 0)
 Xpd pd_s pd vdd vss bench_drive
 
 * bias current from a bench mirror on the bench supply
@@ -91,13 +93,28 @@ Bdvm dvm 0 V='abs(v(vcm) - v(vcm_f))*1e3'
 .meas tran vcn_end_mv find v(dcn) at='tend*1p'
 .meas tran end_error_mv param='max(max(nbias_end_mv, pbias_end_mv), max(vcp_end_mv, vcn_end_mv))'
 
+* the decoupling's held charge, its drift through power-down from 100 frames
+* after pd rises, in mV a us
+.meas tran cph_start find v(xdut.xb.cph) at='(ton + 100*frame)*1p'
+.meas tran cph_end find v(xdut.xb.cph) at='(tpd - 500)*1p'
+.meas tran cnh_start find v(xdut.xb.cnh) at='(ton + 100*frame)*1p'
+.meas tran cnh_end find v(xdut.xb.cnh) at='(tpd - 500)*1p'
+.meas tran vcp_hold_drift param='(cph_end - cph_start)*1e3/((tpd - 500 - ton - 100*frame)*1e-6)'
+.meas tran vcn_hold_drift param='(cnh_end - cnh_start)*1e3/((tpd - 500 - ton - 100*frame)*1e-6)'
+.meas tran nb_start find v(nbias) at='(ton + 100*frame)*1p'
+.meas tran nb_end find v(nbias) at='(tpd - 500)*1p'
+.meas tran pb_start find v(pbias) at='(ton + 100*frame)*1p'
+.meas tran pb_end find v(pbias) at='(tpd - 500)*1p'
+.meas tran nbias_hold_drift param='(nb_end - nb_start)*1e3/((tpd - 500 - ton - 100*frame)*1e-6)'
+.meas tran pbias_hold_drift param='(pb_end - pb_start)*1e3/((tpd - 500 - ton - 100*frame)*1e-6)'
+
 * supply current in power-down and once on
-.meas tran idd_pd avg i(Vdut) from=1000p to='(tpd - 500)*1p'
+.meas tran idd_pd avg i(Vdut) from='(ton + 100*frame)*1p' to='(tpd - 500)*1p'
 .meas tran idd_on avg i(Vdut) from='(tend - 20*frame)*1p' to='tend*1p'
 .meas tran pd_power_uw param='-idd_pd*vdd*1e6'
 .meas tran on_power_uw param='-idd_on*vdd*1e6'
 
 .save v(nbias) v(pbias) v(vcp) v(vcn) v(vcm) v(nbias_f) v(pbias_f) v(vcp_f) v(vcn_f) v(vcm_f)
-.save v(dnb) v(dpb) v(dcp) v(dcn) v(dvm) i(Vdut)
+.save v(dnb) v(dpb) v(dcp) v(dcn) v(dvm) i(Vdut) v(pd) v(xdut.xb.cph) v(xdut.xb.cnh)
 .tran 1n '(tend + 10)*1p'
 .end
