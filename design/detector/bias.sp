@@ -5,16 +5,19 @@
 * power-down sequence
 * The decoupling of vcp and vcn is switched off before the levels are parked
 * and back on only once the levels have returned, so it keeps its charge through
-* power-down. pdd is pd delayed by about 60 ns (38 kohm into 2.4 pF). hold
-* follows pd's rise at once and its fall 60 ns late, park follows pd's rise
-* 60 ns late and its fall at once. pdb is not used.
+* power-down. pdd follows pd's rise within a few ns and its fall about 60 ns
+* late, through 38 kohm into 2.4 pF. hold is pd or pdd and park is pd and pdd.
+* pdb is not used.
 * The late hold is needed because nbias overshoots by about 20 mV when the
 * mirror drains come back up, and vcp follows it. Tied back 15 ns after pd, the
 * decoupling took 1.6 mV of that and needed 100 frames to lose it.
 Xdi pd pdi vdd vss det_inv wn=0.5u wp=1u
-XRd pdi pdr vss rppd w=0.5u l=72u b=0
+XMdp pdr pdi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMdn pdn pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XRd pdr pdn vss rppd w=0.5u l=72u b=0
 XCd pdr vss cap_cmim w=20u l=20u m=4
-Xdo pdr pdd vdd vss det_inv wn=0.5u wp=1u
+Xdo pdr pddb vdd vss det_inv wn=0.5u wp=1u
+Xdb pddb pdd vdd vss det_inv wn=0.5u wp=1u
 Xho pd pdd holdb vdd vss det_nor2 wn=0.5u wp=2u
 Xhi holdb hold vdd vss det_inv wn=1u wp=2u
 Xpa pd pdd parkb vdd vss det_nand2 wn=1u wp=1u
