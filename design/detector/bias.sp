@@ -26,7 +26,12 @@ Xpi parkb park vdd vss det_inv wn=1u wp=2u
 * nmos reference, 20 uA, cascoded like the sink so that both see the same drain voltage
 * nbias is not pulled down in power-down. With the bench current opened and vcn
 * parked at vss, nothing drives it and it holds its level.
-XMsw ibias parkb nbias vss sg13_lv_nmos w=4u l=0.13u ng=1
+* The bench current is switched by vcn itself, so it comes back together with
+* the diode's cascode. Switched on park, it ran into nbias alone for the 5 ns
+* that vcn takes to rise, and nbias overshot by 20 mV.
+Xvo vcn vonb vdd vss det_inv wn=0.5u wp=0.5u
+Xvi vonb von vdd vss det_inv wn=0.5u wp=1u
+XMsw ibias von nbias vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMrc nbias vcn nr vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMref nr nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
 
