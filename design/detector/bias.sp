@@ -26,12 +26,16 @@ Xpi parkb park vdd vss det_inv wn=1u wp=2u
 * nmos reference, 20 uA, cascoded like the sink so that both see the same drain voltage
 * nbias is not pulled down in power-down. With the bench current opened and vcn
 * parked at vss, nothing drives it and it holds its level.
-* The bench current is switched by vcn itself, so it comes back together with
-* the diode's cascode. Switched on park, it ran into nbias alone for the 5 ns
-* that vcn takes to rise, and nbias overshot by 20 mV.
+* While the decoupling is still held after pd falls, the bench current waits
+* for vcn, so it comes back together with the diode's cascode. Switched on park
+* alone, it ran into nbias for the 5 ns that vcn takes to rise, and nbias
+* overshot by 20 mV. Once the decoupling is back it follows park alone, because
+* a switch on vcn in steady state closes a loop with a state of no current.
 Xvo vcn vonb vdd vss det_inv wn=0.5u wp=0.5u
-Xvi vonb von vdd vss det_inv wn=0.5u wp=1u
-XMsw ibias von nbias vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xvx vonb hold swxb vdd vss det_nand2 wn=1u wp=1u
+Xvi swxb swx vdd vss det_inv wn=0.5u wp=1u
+Xvg park swx swon vdd vss det_nor2 wn=1u wp=2u
+XMsw ibias swon nbias vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMrc nbias vcn nr vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMref nr nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
 
