@@ -67,11 +67,12 @@ XMcnoff vcn park vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 * still meets the disturbance of the channel 1 pulse one slot before it, which
 * moved Cs_a - Cs_b by about 20 mV at zero skew. The held part is MIM and not
 * MOS, because a 40 pF lv MOS capacitor leaks about 0.4 uA through its gate and
-* loses its level within a us of power-down.
+* loses its level within a us of power-down. vcp's part goes to vdd, like the
+* sources of the pmos cascodes it drives.
 XCnb nbias vss cap_cmim w=20u l=20u
 XCpb vdd pbias cap_cmim w=20u l=20u
 XMcps vcp holdb cph vss sg13_lv_nmos w=20u l=0.13u ng=4
 XMcns vcn hold cnh vdd sg13_lv_pmos w=40u l=0.13u ng=8
 XCcn cnh vss cap_cmim w=40u l=40u m=17
-XCcp cph vss cap_cmim w=40u l=40u m=17
+XCcp vdd cph cap_cmim w=40u l=40u m=17
 .ends det_bias
