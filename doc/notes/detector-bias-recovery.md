@@ -39,4 +39,4 @@ A cold start is the case the hold does not cover: the first pd fall after the su
 
 ## Drift through a window
 
-The levels that the hold settles to are not the levels that the windows run at. In the window, the drivers draw the gate charge of the cascodes from vcn and dump it into vcp, which is a load on each level that is absent in the reset frames. On the hold bench (schematic, one decision, 22.5 ns from the first window frame to the strobe) vcp rose by 16.0 mV and vcn fell by 13.2 mV at tt on commit a439b0e (run build/h8/tt), against 13.8 mV and 11.1 mV with the MOS decoupling of commit f8e8aa4 (build/h0/tt). The 40.8 pF of MIM is somewhat less than the MOS capacitors gave at these levels. The decision held, and the detector drew 0.784 mW through the window in both runs. With vcp's MIM returned to vss, it drew 0.819 mW, because the supply then no longer got back the charge of the capacitor as vcp rose. Holding the levels within 1 mV through a window needs the cascode gate charge kept off vcp and vcn, or a driven level with its own stability row. Holding the levels within 1 mV through a window needs the cascode gate charge kept off vcp and vcn, or a driven level with its own stability row. That is not done.
+The levels that the hold settles to are not the levels that the windows run at. In the window, the drivers draw the gate charge of the cascodes from vcn and dump it into vcp, which is a load on each level that is absent in the reset frames. On the hold bench (schematic, one decision, 22.5 ns from the first window frame to the strobe) vcp rose by 16.0 mV and vcn fell by 13.2 mV at tt on commit a439b0e (run build/h8/tt), against 13.8 mV and 11.1 mV with the MOS decoupling of commit f8e8aa4 (build/h0/tt). At ss_hot on a439b0e they moved by 13.4 mV and 10.9 mV (build/h8/ss_hot). The 40.8 pF of MIM is somewhat less than the MOS capacitors gave at these levels. The decision held at both corners and at ss_cold (06be6cf, build/h7/ss_cold), and at tt the detector drew 0.784 mW through the window in both runs. With vcp's MIM returned to vss, it drew 0.819 mW, because the supply then no longer got back the charge of the capacitor as vcp rose. Holding the levels within 1 mV through a window needs the cascode gate charge kept off vcp and vcn, or a driven level with its own stability row. Holding the levels within 1 mV through a window needs the cascode gate charge kept off vcp and vcn, or a driven level with its own stability row. That is not done.
