@@ -3,7 +3,8 @@ Design review
 
 Findings R1 to R10 were found in the architecture before design work, by reading and by
 arithmetic, with no circuit simulation. A second reading of the architecture and the
-specification added S1 and S2, again with no simulation. Each finding below was worked
+specification added S1 and S2, again with no simulation. F1 to F13 came from the first
+cut's own runs and from a reading of the revised architecture. Each finding below was worked
 into the design. The last column names the test or run that covers it, says where it is
 not met yet, or says plainly that its part is not built yet.
 
@@ -106,3 +107,117 @@ not met yet, or says plainly that its part is not built yet.
      - The trim bench prints residual_ps as a magnitude and the signed figure beside it.
        The model's code and residual errors are magnitudes too.
      - test_trim_figures (an untrimmed -8 ps channel gives 8 ps); the model is not built yet
+   * - F1
+     - The mckd replica passed a delay element at code 16 and a phase driver but no route,
+       gate driver or sense line, so the latency from mckd to sense_n kept the route: 276 to
+       290 ps at ss_hot and 250 to 261 ps at ss_cold against a 312 ps mckd high time. The
+       pulses shrank to about 30 ps, and the trim froze at code 16 with 13.3 and 11.3 ps
+       left.
+     - critical
+     - mckd passes the replica latch, a phase buffer, a phase driver and route_replica (a
+       copy of the zero-skew route, gate driver and sense line) and no delay element, so the
+       latency is the channel's own delay element plus its route skew. psi and fck are
+       retimed to the new mckd.
+     - not in the macro yet: the revised path, built beside it, meets the latency window
+       in the dcde bench at every corner, but the unchopped detector still saw no pulse
+       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
+       phase path); latency_window and residual_skew stay open
+   * - F2
+     - With mismatch on the pump cascodes alone, Cs_a - Cs_b at zero skew moved by -27 to
+       +39 mV, because the shared source and sink drains jump by the cascodes' threshold
+       difference each time the current is steered, and that charge is lost to the dump.
+     - critical
+     - The chop: the select and an output crossing swap the two pump paths between Cs_a and
+       Cs_b, so every device behind the select serves each capacitor for half the window.
+     - not in the macro yet: a first chopped cut beside it left a mean flip of +2.76 ps
+       at tt (same note); detector_offset
+   * - F3
+     - Per-channel pulse gates moved Cs_a - Cs_b by -17 to +24 mV under mismatch. Four
+       edges in each of two gates carry about 0.65 ps against a share of 0.18 ps.
+     - critical
+     - Two shared NAND3 and inverter gates behind the chop, one per pump input. The only
+       per-channel device on a timing edge is the select's pass gate on sense.
+     - not in the macro yet (see F2); detector_offset
+   * - F4
+     - The kit draws length mismatch with a sigma of 2 nm whatever the area, so a PMOS at
+       0.13 um carries about 2.2 % of drive current however wide it is.
+     - major
+     - Timing devices before the chop are NMOS or PMOS of at least 0.2 um, and the
+       divider's timing devices follow the same rule.
+     - the first chopped cut's sense pass gates use 6 um by 0.2 um PMOS; the divider is
+       not resized yet (divider_mismatch in signoff/pending)
+   * - F5
+     - With every device mismatched the comparator's threshold spread over -16.75 to
+       +14.25 mV, against -0.75 to +2.25 mV with the comparator alone.
+     - major
+     - Find the group by make offset-groups and mend it at its cause.
+     - open; make offset-groups comes with the chopped detector
+   * - F6
+     - The divider's phase error under mismatch reached 3.3 to 14.5 ps in six tt seeds,
+       while the range above code 16 leaves 4.9 ps at ss_hot after the route.
+     - major
+     - Static channel mismatch 3 sigma at most 3 ps at tt, with a project row on 16
+       fixed-seed samples.
+     - not met: a 16-sample bench beside the macro gave mean +- 3 sigma of -14.3 to
+       +25.7 ps at tt (divider_mismatch in signoff/pending)
+   * - F7
+     - With pd high the detector still drew 0.36 to 0.58 mW, and its 40 pF cascode
+       decoupling needs an estimated 0.4 to 0.8 us to recover, against a 100 ns hold.
+     - major
+     - pd cuts every static current of the detector (under 10 uW), and the bias settles
+       within the engine's hold, or the hold is lengthened.
+     - bias_settle (settle bench), met at all four corners with the decoupling held
+       through power-down; pd_power (hold bench), not met, because the retiming flops
+       and pulse gates keep switching. The cold start after power-up (about 716 frames
+       at tt) is open, and make trim-pd is built and not run to its end yet.
+   * - F8
+     - CI took 49 to 52 minutes while the slow corners ended after two decisions. Real trims
+       there and the extracted detector would pass the two-hour stop.
+     - major
+     - The longest run at most 60 CPU minutes and the whole CI run at most 90 minutes on 8
+       cores. The levers are simulated time and the count of MOS instances, not solver
+       options.
+     - the CPU table of the README and the CI time of each landing
+   * - F9
+     - With one crossing, X and Y carry a fraction (C_X + C_Y)/C of the difference held so
+       far to the other capacitor, so about 11 % of the first half's pump error survives.
+     - critical
+     - Two crossings, straight in frames 1, 2, 8 and 9 and crossed in frames 3 to 7, with
+       Q_1 left out in frame 3 and Q_n in frame 7. The crossing is break-before-make.
+     - not in the macro yet (see F2); detector_offset
+   * - F10
+     - A 30 ps latency gives a 282 ps pulse, which at 9 mV/ps moves a capacitor by 159 mV,
+       beyond the 110 mV first allowed at ss_cold.
+     - major
+     - The excursion is budgeted at each corner with that corner's widest pulse and supply.
+     - not in the macro yet: the revised path, built beside it, meets the latency window
+       in the dcde bench at every corner, but the unchopped detector still saw no pulse
+       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
+       phase path); latency_window and residual_skew stay open0
+   * - F11
+     - 15 steps of 1.07 ps give 16.05 ps above code 16 at ss_hot, against 19.4 ps for the
+       route, the static mismatch and the offset.
+     - major
+     - A step of 1.3 to 1.42 ps at the slow corners, and make trim takes skews within 9 ps
+       at tt.
+     - not in the macro yet: the revised path, built beside it, meets the latency window
+       in the dcde bench at every corner, but the unchopped detector still saw no pulse
+       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
+       phase path); latency_window and residual_skew stay open1
+   * - F12
+     - The production trim of three channels from pd high takes about 25 decisions, some
+       120 CPU minutes, beyond CI.
+     - major
+     - Production is a make target outside CI with its result recorded in runs/.
+     - not in the macro yet: the revised path, built beside it, meets the latency window
+       in the dcde bench at every corner, but the unchopped detector still saw no pulse
+       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
+       phase path); latency_window and residual_skew stay open2
+   * - F13
+     - A channel frozen on a rail with out_of_range counted as converged, because the trim
+       bench printed the decisions until the freeze.
+     - major
+     - The trim bench prints out_of_range and the decision of the first real dither in the
+       code sequence. A channel without one gives no convergence figure.
+     - test_trim_figures (a sequence that ends on the rail, and one that never moves, give
+       no convergence figure); convergence at every corner

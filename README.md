@@ -55,6 +55,8 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 | `make test` | builds the engine, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make logic` | the engine's self-checking Icarus testbench alone |
 | `make rtl` | compiles the engine in Icarus and synthesises it in Yosys with no latch allowed |
+| `make trim-pd` | trims channel 2 at ss_cold after 300 ns in power-down, outside CI, and records the figures, the commit and the CPU time in `runs/` (failures too) |
+| `make crossed` | runs the shortest bench of each block once at the crossings that the ranges allow (ff at 1.08 V and 85 °C, ss with bcs passives, ff with wcs passives), outside CI; the last results are in `doc/crossed-corners.md` |
 
 `.ci/run` calls `make test`. The tools it needs are on the build machine: `signoff`, ngspice 45 with d_cosim and Icarus support (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 (standard library only) and the IHP SG13G2 kit under `PDK_ROOT`.
 
