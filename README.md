@@ -35,6 +35,9 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
+| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.29 (tt), 0.23 (ss_cold), 0.41 (ss_hot), 0.43 mV (ff_cold); 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner on the bias of this revision |
+| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on the bias of this revision |
+| detector power with trim running | budget 0.7 mW | 0.784 mW | tt | schematic, hold bench, `signoff sim` at tt on the bias of this revision |
 | divide-by-4 phase error, no mismatch | — | at most 0.12 ps | all four | schematic, clkdiv4 bench, `signoff sim` at each corner |
 | sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
 | flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
@@ -79,7 +82,8 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 |---|---|---|---|
 | clkdiv4 | 9.2 ns | 44 s | none (no row reads it); `signoff sim signoff/wavealign.toml clkdiv4` runs it |
 | dcde | 84 ns (33.5 frames) | about 50 s | 4 corners, and once more in a planted fault |
-| hold | 40.4 ns | 268 s (tt) | 4 corners |
+| hold | 60.4 ns (one decision, then pd) | about 520 s (tt) | 4 corners |
+| settle | 4 µs of the bias network alone (1 µs in power-down, then 3 µs after pd falls) | 15 to 17 s | 4 corners |
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
 | trim | 337 ns at tt (11 decisions and the frames to finish); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run, with all cores busy, tt and ff_cold ended 50 to 58 min after the start and ss_cold and ss_hot within 21 min | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
