@@ -22,10 +22,10 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.49 ps (signed +0.49; 0.57 ps at the switch threshold) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 25 (untrimmed skew −8.06 ps) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.44 ps (signed +1.44; 1.54 ps at the switch threshold) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 2a8f88f (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 26 (untrimmed skew −8.05 ps), first dither at decision 12 | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 2a8f88f (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
 | convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 2a8f88f (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
 | residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.24 ps (ff_cold, code 22 from −4.62 ps); not met: 13.30 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
