@@ -119,9 +119,10 @@ not met yet, or says plainly that its part is not built yet.
        latency is the channel's own delay element plus its route skew. psi and fck are
        retimed to the new mckd.
      - not in the macro yet: the revised path, built beside it, meets the latency window
-       in the dcde bench at every corner, but the unchopped detector still saw no pulse
-       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
-       phase path); latency_window and residual_skew stay open
+       in the dcde bench at every corner, but with the unchopped detector the trim saw no
+       pulse at ss_hot and ran to code 31 at tt (notes on the slow-corner pulse chain and
+       on the level dependence of the pulse pairs); latency_window and residual_skew stay
+       open
    * - F2
      - With mismatch on the pump cascodes alone, Cs_a - Cs_b at zero skew moved by -27 to
        +39 mV, because the shared source and sink drains jump by the cascodes' threshold
@@ -190,29 +191,26 @@ not met yet, or says plainly that its part is not built yet.
        beyond the 110 mV first allowed at ss_cold.
      - major
      - The excursion is budgeted at each corner with that corner's widest pulse and supply.
-     - not in the macro yet: the revised path, built beside it, meets the latency window
-       in the dcde bench at every corner, but the unchopped detector still saw no pulse
-       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
-       phase path); latency_window and residual_skew stay open0
+     - the offset bench prints the step and excursion of Cs_a and Cs_b and their lowest
+       and highest levels at each corner; Cs, the pump current and the cascode levels are
+       sized with the chopped detector, which is not in the macro yet (detector_budgets,
+       chop)
    * - F11
      - 15 steps of 1.07 ps give 16.05 ps above code 16 at ss_hot, against 19.4 ps for the
        route, the static mismatch and the offset.
      - major
      - A step of 1.3 to 1.42 ps at the slow corners, and make trim takes skews within 9 ps
        at tt.
-     - not in the macro yet: the revised path, built beside it, meets the latency window
-       in the dcde bench at every corner, but the unchopped detector still saw no pulse
-       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
-       phase path); latency_window and residual_skew stay open1
+     - not in the macro yet: the delay element of the revised phase path gives 1.30 to
+       1.38 ps at the slow corners in its dcde bench and lands with it; the macro's delay
+       element gives 1.16 to 1.22 ps there (dcde bench)
    * - F12
      - The production trim of three channels from pd high takes about 25 decisions, some
        120 CPU minutes, beyond CI.
      - major
      - Production is a make target outside CI with its result recorded in runs/.
-     - not in the macro yet: the revised path, built beside it, meets the latency window
-       in the dcde bench at every corner, but the unchopped detector still saw no pulse
-       at ss_hot and was overdriven at tt (note on the chopped detector and the revised
-       phase path); latency_window and residual_skew stay open2
+     - make trim-pd (channel 2 at ss_cold from pd high, recorded in runs/) is built; make
+       trim for three channels is not built yet (production)
    * - F13
      - A channel frozen on a rail with out_of_range counted as converged, because the trim
        bench printed the decisions until the freeze.

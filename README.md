@@ -76,7 +76,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 20cac37 with an empty HOME took 49 min on 8 cores and 367 CPU minutes, and ended in SIGNOFF OPEN; on f0d08ff, which differs only in the offset bench's threshold span, it took 1 h 07 min and 483 CPU minutes. The run before both, with five whole decisions an offset sample and the trim at reltol 1e-4, took 2 h 10 min and 926 CPU minutes, past CI's limit of two hours.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 2a8f88f with an empty HOME took 1 h 40 min on 8 cores and ended in SIGNOFF OPEN, past the 90 minutes that the budget allows (listed as cpu_budget in `signoff/pending`); its longest run was the trim at ff_cold. Earlier landings took 49 min (20cac37) and 1 h 07 min (f0d08ff), and a run with five whole decisions an offset sample and the trim at reltol 1e-4 took 2 h 10 min, past CI's limit of two hours.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
