@@ -22,11 +22,11 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.44 ps (signed +1.44; 1.54 ps at the switch threshold) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 2a8f88f (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 26 (untrimmed skew −8.05 ps), first dither at decision 12 | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 2a8f88f (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| convergence: decision of the first dither | at most 24 | decision 11 (tt), 8 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 2a8f88f (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| residual_skew at every corner | at most 3 ps | 0.49 ps (tt) and 0.24 ps (ff_cold, code 22 from −4.62 ps); not met: 13.30 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.44 ps (signed +1.44; 1.54 ps at the switch threshold) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 26 (untrimmed skew −8.05 ps), first dither at decision 12 | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| convergence: decision of the first dither | at most 24 | decision 12 (tt), 14 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| residual_skew at every corner | at most 3 ps | 1.44 ps (tt); not met: +5.15 ps at ff_cold (code 28 from −4.64 ps, where the f0d08ff run gave code 22 and 0.24 ps), 13.30 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
@@ -76,7 +76,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 2a8f88f with an empty HOME took 1 h 40 min on 8 cores and ended in SIGNOFF OPEN, past the 90 minutes that the budget allows (listed as cpu_budget in `signoff/pending`); its longest run was the trim at ff_cold. Earlier landings took 49 min (20cac37) and 1 h 07 min (f0d08ff), and a run with five whole decisions an offset sample and the trim at reltol 1e-4 took 2 h 10 min, past CI's limit of two hours.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 3e6365d with an empty HOME took 1 h 38 min on 8 cores and 616 CPU minutes and ended in SIGNOFF OPEN, past the 90 minutes that the budget allows (cpu_budget in `signoff/pending`). Its longest run was the trim at ff_cold, which ended 96 minutes after the start, past the 60 CPU minutes allowed for one run; the trim at tt ended after 56 minutes and the 64 offset samples ran beside them. The run on 2a8f88f, the same design, took 1 h 40 min; earlier landings took 49 min (20cac37) and 1 h 07 min (f0d08ff), when the trim at ff_cold stopped at decision 8.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
@@ -85,5 +85,5 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | hold | 60.4 ns (one decision, then pd) | about 520 s (tt) | 4 corners |
 | settle | 4 µs of the bias network alone (1 µs in power-down, then 3 µs after pd falls) | 15 to 17 s | 4 corners |
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
-| trim | 337 ns at tt (11 decisions and the frames to finish); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run, with all cores busy, tt and ff_cold ended 50 to 58 min after the start and ss_cold and ss_hot within 21 min | 4 corners |
+| trim | about 365 ns at tt (12 decisions and the frames to finish) and 420 ns at ff_cold (14 decisions); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run of 3e6365d, with all cores busy, tt ended 56 min and ff_cold 96 min after the start, and ss_hot and ss_cold within 13 min; at ss_hot 12.2 min with reltol 3e-4 and 15.7 min with 1e-4 (effd4b5) | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |

@@ -1,0 +1,15 @@
+# The trim at ff_cold overshoots by 5 ps
+
+In the CI run of 3e6365d (trim bench, schematic, ff_cold) channel 2 went up one code a decision from 16 to 29, came back to 28 and froze on that dither at decision 14, with +5.15 ps left (4.64 ps untrimmed). The CI run of f0d08ff had stopped at code 22 with 0.24 ps left and a dither at decision 8. The tt trim moved as well, from code 25 and 0.49 ps (f0d08ff) to code 26 and 1.44 ps (2a8f88f and 3e6365d). The designs of 2a8f88f and 3e6365d are the same.
+
+Cs_a - Cs_b at the strobe of each decision (same run):
+
+| Code | 16 | 18 | 20 | 22 | 24 | 25 | 26 | 27 | 28 | 29 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mV | -31.9 | -22.1 | -16.1 | -8.0 | -4.1 | -1.4 | -1.3 | -2.6 | -2.7 | +0.3 |
+
+Up to code 24 the difference rises by about 3.5 mV a code, about 4.3 mV a ps with the 0.82 ps step of this corner. From code 25 to 28 it stays within -1.3 to -2.7 mV while the skew moves by 2.5 ps, so near balance the detector has almost no gain there and its decision follows whatever else moves Cs_a and Cs_b by a few mV.
+
+Cause: not found yet. Between f0d08ff and 2a8f88f only the bias and power-down of the detector changed in the circuits (held decoupling on vcp and vcn, parked rails, the vcm divider opened at both ends), and the hold bench shows vcp and vcn moving by about 14 and -11 mV over one window. The same dependence of a pulse's charge on the state of the pump that stops the pulse pairs from cancelling with wider pulses (note on the level dependence of the pulse pairs) is the first suspect, because it also gives a flat response near balance.
+
+Fix: not made. residual_skew lists ff_cold with its figure, and the chopped detector, which must keep the pump's shared nodes settled within a slot, is to be checked against this run's table at ff_cold.
