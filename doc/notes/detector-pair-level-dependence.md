@@ -1,6 +1,6 @@
 # With the revised phase path the unchopped detector ran to code 31 at tt
 
-The revised phase path, which stays outside the macro until the chopped detector is ready, was merged into this detector and trimmed at tt (trim bench, schematic, `signoff sim`). Channel 2 went up one code each decision from 16 to 31 and froze with out_of_range at decision 19, with 8.91 ps left and 98 CPU minutes spent. Cs_a - Cs_b at the strobe was -70.3 mV at code 16 and rose by about 4.5 mV a code (-66.2 at 17, -20.4 at 27), so the detector saw an untrimmed skew of about -15.5 ps where the route gave -8.1 ps.
+The revised phase path, which stays outside the macro until the chopped detector is ready, was merged into this detector and trimmed at tt (trim bench, schematic, `signoff sim`). Channel 2 went up one code each decision from 16 to 31 and froze with out_of_range at decision 19, with 8.91 ps left and 98 CPU minutes spent. Cs_a - Cs_b at the strobe was -70.3 mV at code 16 and rose by about 4.5 mV a code (-66.2 at 17, -20.4 at 27), so the detector saw about 16 codes of skew where the route gave -8.1 ps, about 8 codes.
 
 ## What a window looks like
 

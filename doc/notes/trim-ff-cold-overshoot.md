@@ -10,6 +10,8 @@ Cs_a - Cs_b at the strobe of each decision (same run):
 
 Up to code 24 the difference rises by about 3.5 mV a code, about 4.3 mV a ps with the 0.82 ps step of this corner. From code 25 to 28 it stays within -1.3 to -2.7 mV while the skew moves by 2.5 ps, so near balance the detector has almost no gain there and its decision follows whatever else moves Cs_a and Cs_b by a few mV.
 
+The offset bench does not show it. At ff_cold without mismatch (sense 150 ps after mckd, schematic, `signoff sim` on 939bb43) the flip is -0.49 ps with a gain of 4.57 mV/ps over the last 0.5 ps, so the flat response near balance comes with the macro's own phases and controls, as the pulse-pair error of the revised phase path did at tt.
+
 Cause: not found yet. Between f0d08ff and 2a8f88f only the bias and power-down of the detector changed in the circuits (held decoupling on vcp and vcn, parked rails, the vcm divider opened at both ends), and the hold bench shows vcp and vcn moving by about 14 and -11 mV over one window. The same dependence of a pulse's charge on the state of the pump that stops the pulse pairs from cancelling with wider pulses (note on the level dependence of the pulse pairs) is the first suspect, because it also gives a flat response near balance.
 
 Fix: not made. residual_skew lists ff_cold with its figure, and the chopped detector, which must keep the pump's shared nodes settled within a slot, is to be checked against this run's table at ff_cold.
