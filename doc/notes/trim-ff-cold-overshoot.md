@@ -10,6 +10,18 @@ Cs_a - Cs_b at the strobe of each decision (same run):
 
 Up to code 24 the difference rises by about 3.5 mV a code, about 4.3 mV a ps with the 0.82 ps step of this corner. From code 25 to 28 it stays within -1.3 to -2.7 mV while the skew moves by 2.5 ps, so near balance the detector has almost no gain there and its decision follows whatever else moves Cs_a and Cs_b by a few mV.
 
+The window at code 26 (decision 11 of the same run), summed over each frame from Cs_a - Cs_b at every mckd rise, shows where the decision comes from:
+
+| Frames | mV a frame |
+|---|---|
+| 1 to 4, Q_1 then Q_n | -11.0, -10.7, -10.2, -9.9 |
+| 5, Q_n alone | -227.1 |
+| 6 to 8, Q_1 then Q_n | +9.3, +8.5, +8.0 |
+| 9, Q_1 alone | +243.0 |
+| whole window | -1.3 |
+
+One pair carries only about 0.54 mV a ps of skew (4.3 mV a ps over eight pairs), so the -10 mV and +9 mV that each pair carries at this skew, and the 16 mV between the two lone pulses, are each worth tens of ps. The window's result is a small difference of large terms, which cancel only as far as the pump's dependence on the capacitor level is linear.
+
 The offset bench does not show it. At ff_cold without mismatch (sense 150 ps after mckd, schematic, `signoff sim` on 939bb43) the flip is -0.49 ps with a gain of 4.57 mV/ps over the last 0.5 ps, so the flat response near balance comes with the macro's own phases and controls, as the pulse-pair error of the revised phase path did at tt.
 
 Cause: not found yet. Between f0d08ff and 2a8f88f only the bias and power-down of the detector changed in the circuits (held decoupling on vcp and vcn, parked rails, the vcm divider opened at both ends), and the hold bench shows vcp and vcn moving by about 14 and -11 mV over one window. The same dependence of a pulse's charge on the state of the pump that stops the pulse pairs from cancelling with wider pulses (note on the level dependence of the pulse pairs) is the first suspect, because it also gives a flat response near balance.
