@@ -46,7 +46,7 @@ The latency at code 31 misses its 200 ps bound at ss_hot_bcs. The step at ss_hot
 |---|---|---|---|---|
 | p_held (V) | 1.0798 | 1.0798 | 1.3198 | at least 0.9 (p_hold) |
 | p_after_pd (V) | 4.9e-6 | 1.4e-7 | 7.1e-8 | at most 0.1 (p_cleared) |
-| pd_power_uw | **335.7** | **311.1** | 1.3198D | at most 10 (pd_power) |
+| pd_power_uw | **335.7** | **311.1** | **502.5** | at most 10 (pd_power) |
 | detector_power_mw | 0.660 | 0.596 | 0.972 | |
 | vcp_window_mv, vcn_window_mv | 16.3, -13.2 | 15.8, -12.9 | 14.3, -12.8 | |
 
@@ -73,7 +73,7 @@ The held decoupling of this revision settles within the engine's hold at every c
 | cs_highest_v | 0.688 | 0.671 | 0.811 | at most VDD - 0.35 |
 | decisions | 3 | 3 | 2 | |
 
-ff_hot_low gives the largest nominal offset of any corner (-1.68 ps, against -0.63 ps at tt and -0.65 ps at ff_cold in the CI runs), which alone misses the detector_offset row before any mismatch. The gain misses its budget at ff_hot_low and ff_cold_wcs, as it does at tt and ff_cold. With the sense 145 ps after mckd, which the revised phase path gives at ss_hot_bcs, the same detector gave -4.55 ps at ff_hot_low (80 ps latency) and +0.13 ps at ss_hot_bcs (offset bench on a merge of the phase path, outside the macro).
+ff_hot_low gives the largest nominal offset of any corner (-1.68 ps, against -0.63 ps at tt and -0.49 ps at ff_cold on the same bench without mismatch), which alone misses the detector_offset row before any mismatch. The gain misses its budget at ff_hot_low and ff_cold_wcs, as it does at tt and ff_cold. With the sense 145 ps after mckd, which the revised phase path gives at ss_hot_bcs, the same detector gave -4.55 ps at ff_hot_low (80 ps latency) and +0.13 ps at ss_hot_bcs (offset bench on a merge of the phase path, outside the macro).
 
 ## Failures
 
