@@ -30,7 +30,7 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| detector offset without mismatch (flip of the nominal detector) | — | −0.63 (tt), −0.12 (ss_cold), +0.04 (ss_hot), −0.49 (ff_cold, on 939bb43; −0.65 before the bias of this revision) ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner |
+| detector offset without mismatch (flip of the nominal detector) | — | −0.63 (tt), −0.12 (ss_cold), +0.04 (ss_hot), −0.49 (ff_cold, on 939bb43; −0.65 in an earlier run) ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner |
 | detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −21.28 to +21.40 ps (tt), −17.06 to +15.73 (ss_cold), −17.89 to +17.04 (ss_hot), −20.46 to +22.26 ps (ff_cold); single flips from −11.8 to +12.6 ps, comparator thresholds from −16.75 to +14.25 mV; two to four decisions a sample | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 20cac37 |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
