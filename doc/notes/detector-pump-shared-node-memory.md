@@ -4,7 +4,7 @@ The chopped detector's second cut left about +6 ps of offset without mismatch at
 
 At the end of every pulse the output cascode turned off a few ps before the dump cascode turned on, so the 160 uA of the source charged ps for that moment. ps rose by about 27 mV and ns fell by about 45 mV, and both recovered with a time constant of about 300 ps. The 256 by 2 um source and the 126 by 4 um sink put well over 100 fF on each node, and the recovery runs through the dump cascode's transconductance. The second pulse of a frame, one slot later, met ps still 10 mV high, and about 1.5 fC of extra charge on a pulse of about 32 fC is several percent. The chop does not remove it, because Q_n follows Q_1 by one slot in both states while Q_1 follows Q_n by three. Channel 3, with two slots each way, showed a third of the error, which fits.
 
-| Change (one zero-skew decision, tt) | Window change of Cs_a − Cs_b, mV |
+| Change (one zero-skew decision, tt) | Sum of the frames' steps of Cs_a − Cs_b, mV |
 |---|---|
 | second cut as it was | −30.7 |
 | steering pull-ups weakened for make-before-break only | −10.7 |
