@@ -12,3 +12,5 @@ At the same frame edge the select moves sense4 and psi4 onto the gate that forms
 
 ## Where it stands
 Channel 4's decisions are wrong at every corner (Cs_a - Cs_b about -450 mV at zero skew at tt). The select must be settled, or psi_a held low, before mckd rises in slot 1, and that is not done. No testbench makes a channel-4 decision yet, and the case is listed in signoff/pending.
+
+The runs of this note were made on branches that were never merged into main (the revised phase path, or the chopped detector, run beside the macro), so a clone of main cannot repeat them.

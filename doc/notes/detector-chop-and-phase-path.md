@@ -20,3 +20,5 @@ The causes found so far are these:
 A revised phase path was built beside the macro as well (mckd through a phase driver and route_replica with no delay element, and a delay element with a 1.30 to 1.38 ps step at the slow corners), and run in the whole-macro trim with the unchopped detector (trim bench, schematic, `signoff sim`). It cannot go into the macro before the chopped detector:
 - At ss_hot the pins carried pulses of 119 to 131 ps (latency 174 to 187 ps against an mckd high time of about 305 ps), but the unchopped detector's pulse gates and steering chain need wider pulses at 1.08 V (note on the slow-corner pulse chain). Cs_a and Cs_b did not move in the first window, and the code went 16, 17, 16 with 13.26 ps left.
 - At tt the latency fell to about 60 to 110 ps, so each pulse was about 200 ps wide and each capacitor swung by about 115 mV a pulse. Cs_a - Cs_b at the strobe was -70.3 mV at code 16 and moved only 4.5 mV a code, and the trim ran to code 31 (out_of_range at decision 19, 8.91 ps left, 98 CPU minutes). The pairs of pulses before and after the lone pulses no longer cancel, because the charge of a pulse depends on the level of the capacitor it meets (note on the level dependence of the pulse pairs). Cs, the pump current and the cascode levels must be sized for the widest pulses of the new latency window, which is part of the chopped detector's sizing.
+
+The runs of this note were made on branches that were never merged into main (the revised phase path, or the chopped detector, run beside the macro), so a clone of main cannot repeat them.

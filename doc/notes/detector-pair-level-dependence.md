@@ -23,3 +23,5 @@ The charge of one pulse depends on the level of the capacitor it meets. On the o
 A second cause is likely. One pulse leaves the pump's shared nodes disturbed for the next slot: on the offset bench at tt the source node rose from 0.94 to 0.99 V as a pulse ended and was still 20 mV high 100 ps later, and vcp and vcn moved by 20 to 30 mV with it. The second cut of the chopped detector, kept outside the macro, showed the same kind of step (about -21 mV a straight frame and +14.5 mV a crossed one at tt), and the step fell to -9 mV when channel 3, two slots after channel 1, was selected in place of channel 2. So the pulse that comes one slot after another meets a pump that has not recovered.
 
 Fix: not made in the unchopped detector. The chopped detector, which swaps the roles of the two capacitors halfway through the window, must also keep both cascodes saturated over the whole excursion of its widest pulses (the levels of vcp and vcn against the excursion budget) and let its shared nodes recover within a slot, and its benches should print the charge of a pulse at both ends of the excursion. The per-slot sums above are the check to repeat in its first trim at tt.
+
+The runs of this note were made on branches that were never merged into main (the revised phase path, or the chopped detector, run beside the macro), so a clone of main cannot repeat them.

@@ -16,3 +16,5 @@ We first took this for the cascodes' headroom, because a capacitor reaches 0.74 
 The cause was the first suspect, the disturbance that each pulse left on the pump's shared source and sink nodes (note on the pump's shared-node memory).
 
 On ec8bc2c the hold bench also missed p_hold at tt, but for another reason: its sense pins carry 160 ps pulses (150 ps latency), and these did not reach the pump. With the stronger pulse gate of the next commit the flip on the offset bench moved to +6.06 ps with a gain of 4.65 mV/ps (run build/o2_tt), so the offset is unchanged in kind.
+
+The commit and run folders named here belong to a branch of the chopped detector that was never merged into main, so a clone of main cannot repeat these runs.

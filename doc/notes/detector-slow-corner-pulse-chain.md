@@ -14,3 +14,5 @@ We ran one offset decision at ss_hot with the sense latency set to 175 ps (offse
 The pulse gate closes late because a single 3 um PMOS on mckd must lift qb, the stack node above sense and the 15 um output inverter. Every later stage is loaded about four to one and switches in 60 to 100 ps at 1.08 V and 85 C, so a 130 ps pulse is gone after three stages.
 
 Fix: not made in the unchopped detector, which the chopped one replaces. The chopped detector's shared pulse gates need a stronger pull-up on the closing input, and its path from the select to the cascode gates needs fewer and lighter stages, checked with 110 to 135 ps pulses at ss_hot and ss_cold.
+
+The runs of this note were made on branches that were never merged into main (the revised phase path, or the chopped detector, run beside the macro), so a clone of main cannot repeat them.

@@ -11,3 +11,5 @@ The closing delay, psi's fall, fck and the select's settling share the 312 ps of
 
 ## Where it stands
 The gates close on mckd itself, as in the second chopped cut (commit 1452d39 of the chopped detector's branch, not in the macro). At ss_hot with a 160 ps sense latency the offset bench's zero-skew decision moved Cs_a - Cs_b by -116 mV, because the pulses arrive cut, and at ss_cold with 170 ps and at ss_hot with 176 ps no pulse reached the pump (offset bench and decks of it, schematic, no mismatch). The hold testbench, with 150 ps of latency behind its own drivers, saw no pulse at either slow corner.
+
+Commit 1452d39 belongs to a branch of the chopped detector that was never merged into main, and the decks with saved nodes were copies outside the repository, so a clone of main cannot repeat these runs.
