@@ -19,6 +19,18 @@ DECISION_FRAMES = 11
 MAX_DECISIONS = 33
 CHANNELS = (2, 3, 4)
 
+# The two macros differ in their top, the engine that runs them and the detector's controls.
+# b runs the chopped detector, whose controls the engine holds as levels for whole frames and
+# the detector retimes on fck and fckq.
+MACROS = {
+    "a": {"top": "wavealign", "sources": ["rtl/trim_engine.sv", "benches/trim_engine_cosim.sv"],
+          "engine_top": None, "controls": ["int1", "intn"], "clocks": ["fck"]},
+    "b": {"top": "wavealign_b", "sources": ["rtl/trim_engine.sv", "rtl/trim_engine_b.sv",
+                                           "benches/trim_engine_b_cosim.sv"],
+          "engine_top": "trim_engine_b_cosim", "controls": ["a1", "an", "b1", "bn", "cross"],
+          "clocks": ["fck", "fckq"]},
+}
+
 # ngspice messages after which the run's data are not to be trusted
 FATAL = ("Timestep too small", "simulation aborted", "time is behind")
 # ngspice prints this when the 'stop when' condition ends the run, and otherwise when
@@ -50,6 +62,8 @@ def parse_arguments(argv):
                         help="stored codes of channels 2 to 4")
     parser.add_argument("--power-down-ns", type=float, default=0.0,
                         help="hold mission mode, and so pd, from the start for this long")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="a",
+                        help="a: the macro of today; b: the revised phase path with the chopped detector")
     arguments = parser.parse_args(argv)
 
     skews = [float(value) for value in arguments.skew.split()]
@@ -63,7 +77,7 @@ def parse_arguments(argv):
     mask = [arguments.mask[2 - index] == "1" for index in range(3)]
     if not 0 <= arguments.power_down_ns <= 2000:
         parser.error("--power-down-ns lies in 0 to 2000")
-    return skews, mask, codes, arguments.power_down_ns
+    return skews, mask, codes, arguments.power_down_ns, MACROS[arguments.macro]
 
 
 def environment():
@@ -78,7 +92,8 @@ def digital_levels(vdd):
     return f"in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12"
 
 
-def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0):
+def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=None):
+    macro = macro or MACROS["a"]
     vdd = float(env["SIGNOFF_VDD"])
     stop = (12 + DECISION_FRAMES * MAX_DECISIONS * sum(mask) + 8) * FRAME + power_down_ns * 1e-9
     # start must rise after mission mode ends, because the engine ignores it in mission mode
@@ -92,7 +107,10 @@ def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0):
     engine_inputs = ["dfck", "drst_n", "dstart"] + mask_bits + ["dp"] + code_bits + ["dmission"]
 
     pins = [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
-    pins += ["sel2", "sel3", "sel4", "rst", "int1", "intn", "stb", "pd"]
+    if macro["top"] == "wavealign":
+        pins += ["sel2", "sel3", "sel4", "rst", "int1", "intn", "stb", "pd"]
+    else:
+        pins += ["sel2", "sel3", "sel4"] + macro["controls"] + ["rst", "stb", "pd"]
     flags = ["done", "frozen2", "frozen3", "frozen4", "out_of_range", "finish"]
     engine_outputs = [f"d{name}" for name in pins] + [
         "ddone", "dfrozen2", "dfrozen3", "dfrozen4", "dout_of_range", "dfinish"]
@@ -111,7 +129,7 @@ def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0):
         # by leakage at -40 C (doc/notes). 1 Tohm on every node defines them; on Cs it
         # drifts 0.2 uV over a window, against about 6 mV a ps of skew.
         ".option rshunt=1e12 reltol=3e-4",
-        f".include {os.path.join(ROOT, 'design', 'wavealign.sp')}",
+        f".include {os.path.join(ROOT, 'design', macro['top'] + '.sp')}",
         f".include {os.path.join(ROOT, 'benches', 'route.sp')}",
     ]
     lines += [
@@ -130,8 +148,8 @@ def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0):
         "",
         "* macro",
         "Xtop mck rstb ibias " + " ".join(pins[:15]),
-        "+ sel2 sel3 sel4 rst int1 intn stb pd fck p",
-        "+ out1 out2 out3 out4 sense1 sense2 sense3 sense4 vdd 0 wavealign",
+        "+ " + " ".join(pins[15:] + macro["clocks"]) + " p",
+        f"+ out1 out2 out3 out4 sense1 sense2 sense3 sense4 vdd 0 {macro['top']}",
         "",
         "* routes to the sampling switches, channel 1 is the reference",
         "Xroute1 out1 gate1 sense1 vdd 0 route skew=0",
@@ -296,18 +314,18 @@ def figures(columns, vdd, mask):
 
 
 def main(argv):
-    skews, mask, codes, power_down_ns = parse_arguments(argv)
+    skews, mask, codes, power_down_ns, macro = parse_arguments(argv)
     env = environment()
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
 
     engine = os.path.join(work, "trim_engine.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", engine,
-                    os.path.join(ROOT, "rtl", "trim_engine.sv"),
-                    os.path.join(ROOT, "benches", "trim_engine_cosim.sv")], check=True)
+    top = ["-s", macro["engine_top"]] if macro["engine_top"] else []
+    subprocess.run(["iverilog", "-g2012"] + top + ["-o", engine]
+                   + [os.path.join(ROOT, source) for source in macro["sources"]], check=True)
 
     deck = os.path.join(work, "trim.sp")
-    write_deck(deck, env, skews, mask, codes, engine, power_down_ns)
+    write_deck(deck, env, skews, mask, codes, engine, power_down_ns, macro)
     with open(os.path.join(work, "trim.log"), "w") as log:
         run = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode != 0:
