@@ -1,0 +1,53 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import trim  # noqa: E402
+
+ENV = {"SIGNOFF_HEADER": "header.sp", "SIGNOFF_NETLIST": "netlist.sp",
+       "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2"}
+
+
+def deck(argv):
+    skews, mask, codes, power_down_ns, macro = trim.parse_arguments(argv)
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "trim.sp")
+        trim.write_deck(path, ENV, skews, mask, codes, "engine.vvp", power_down_ns, macro)
+        with open(path) as handle:
+            return handle.read()
+
+
+def line_starting(text, start):
+    return next(line for line in text.splitlines() if line.startswith(start))
+
+
+class MacroChoice(unittest.TestCase):
+    def test_todays_macro_by_default(self):
+        text = deck([])
+        self.assertIn("wavealign.sp", text)
+        self.assertIn("+ sel2 sel3 sel4 rst int1 intn stb pd fck p", text)
+        self.assertNotIn("fckq", text)
+
+    def test_revised_macro_pins_in_port_order(self):
+        text = deck(["--macro", "b"])
+        self.assertIn("wavealign_b.sp", text)
+        self.assertIn("+ sel2 sel3 sel4 a1 an b1 bn cross rst stb pd fck fckq p", text)
+        self.assertTrue(text.rstrip().endswith(".end"))
+
+    def test_engine_outputs_follow_the_wrapper_bit_order(self):
+        # d_cosim gives the first node to the most significant bit, and trim_engine_b_cosim
+        # packs {finish, out_of_range, frozen, done, pd, stb, rst, crossed, bn, b1, an, a1, ...}
+        outputs = line_starting(deck(["--macro", "b"]), "Aengine").split("] [")[1]
+        self.assertTrue(outputs.startswith(
+            "dfinish dout_of_range dfrozen4 dfrozen3 dfrozen2 ddone dpd dstb drst dcross dbn db1 dan da1 dsel4"))
+
+    def test_unknown_macro_stops(self):
+        with self.assertRaises(SystemExit):
+            trim.parse_arguments(["--macro", "c"])
+
+
+if __name__ == "__main__":
+    unittest.main()
