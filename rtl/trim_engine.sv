@@ -1,15 +1,19 @@
 // Skew trim engine of wavealign.
-// The engine walks one channel's delay code at a time by C[k+1] = C[k] - 2P[k] + 1 from
-// mid-code, running the detector through decisions of eleven frames (reset, nine window
-// frames with the pulse order chopped, strobe). The detector retimes every control on fck,
-// so the decision of one window is read at the end of the next decision's reset frame.
-// A channel freezes when its code dithers, or with out_of_range after four saturated
-// decisions on a rail or 32 decisions without a dither. In mission mode the codes follow
-// code_in and pd powers the detector down; after pd falls, no window opens for 40 frames.
+// trim_sequencer walks one channel's delay code at a time by C[k+1] = C[k] - 2P[k] + 1 from
+// mid-code, through decisions of eleven frames (reset, nine window frames, strobe), and reads
+// each decision at the end of the next decision's reset frame. A channel freezes when its code
+// dithers, or with out_of_range after four saturated decisions on a rail or 32 decisions
+// without a dither. In mission mode the codes follow code_in and pd powers the detector down.
+// trim_engine is the top for the unchopped detector, which retimes every control on fck and
+// opens no window for 40 frames after pd falls.
 
 `timescale 1ns / 1ps
 
-module trim_engine (
+module trim_sequencer #(
+    parameter int RESET_HOLD_FRAMES = 40,
+    parameter int PD_HOLD_FRAMES = 40,
+    parameter bit SWITCH_FRAME = 1'b1
+) (
     input  logic        fck,
     input  logic        rst_n,
     input  logic        start,
@@ -20,14 +24,13 @@ module trim_engine (
     output logic [4:0]  c2,
     output logic [4:0]  c3,
     output logic [4:0]  c4,
-    output logic        sel2,
-    output logic        sel3,
-    output logic        sel4,
-    output logic        rst,
-    output logic        int1,
-    output logic        intn,
-    output logic        stb,
-    output logic        pd,
+    output logic        trimming,
+    output logic        settling,
+    output logic        switching,
+    output logic [3:0]  frame,
+    output logic [1:0]  channel,
+    output logic [1:0]  next_channel,
+    output logic        powered_down,
     output logic        done,
     output logic [2:0]  frozen,
     output logic        out_of_range
@@ -35,10 +38,11 @@ module trim_engine (
 
     localparam logic [4:0] MID_CODE = 5'd16;
     localparam logic [4:0] TOP_CODE = 5'd31;
-    localparam int SETTLE_FRAMES = 40;
     localparam int LAST_FRAME = 10;
     localparam int MAX_DECISIONS = 32;
     localparam int RAIL_DECISIONS = 4;
+    localparam int LONGEST_HOLD = RESET_HOLD_FRAMES > PD_HOLD_FRAMES ? RESET_HOLD_FRAMES : PD_HOLD_FRAMES;
+    localparam int HOLD_WIDTH = LONGEST_HOLD > 1 ? $clog2(LONGEST_HOLD + 1) : 1;
 
     typedef enum logic [1:0] {IDLE, SETTLE, TRIM} state_t;
 
@@ -71,26 +75,26 @@ module trim_engine (
         else          mission_sync <= {mission_sync[0], mission};
     end
 
-    // The bias mirror needs 40 frames to recover from power-down, so the count reloads
-    // whenever pd falls and a trim waits in SETTLE until it has run out.
-    logic       powered_down;
-    logic [5:0] settle_count;
+    // The detector's bias needs time to settle after reset and after power-down, so the count
+    // starts at reset, reloads whenever pd falls, and a trim waits in SETTLE until it has run out.
+    logic                  pd_last;
+    logic [HOLD_WIDTH-1:0] hold_count;
 
     always_ff @(posedge fck or negedge reset_n) begin
         if (!reset_n) begin
-            powered_down <= 1'b0;
-            settle_count <= '0;
+            pd_last <= 1'b0;
+            hold_count <= HOLD_WIDTH'(RESET_HOLD_FRAMES);
         end else begin
-            powered_down <= mission_sync[1];
-            if (powered_down && !mission_sync[1]) settle_count <= 6'(SETTLE_FRAMES);
-            else if (settle_count != 0)           settle_count <= settle_count - 6'd1;
+            pd_last <= mission_sync[1];
+            if (pd_last && !mission_sync[1]) hold_count <= HOLD_WIDTH'(PD_HOLD_FRAMES);
+            else if (hold_count != 0)        hold_count <= hold_count - 1'b1;
         end
     end
 
+    assign powered_down = pd_last;
+
     // sequencer state
     state_t      state;
-    logic [3:0]  frame;
-    logic [1:0]  channel;       // 0, 1, 2 for channels 2, 3, 4
     logic [2:0]  pending;       // channels still to trim
     logic        loaded;
     logic        strobed;       // a decision of this channel waits to be read
@@ -109,6 +113,7 @@ module trim_engine (
     logic        count_out;
     logic [5:0]  decisions_next;
     logic [2:0]  rail_run_next;
+    logic [2:0]  remaining;
 
     assign current_code = code[channel];
     assign saturating = p ? (current_code == 5'd0) : (current_code == TOP_CODE);
@@ -119,6 +124,7 @@ module trim_engine (
     assign dither = have_previous && next_code == previous_code && next_code != current_code;
     assign rail_out = rail_run_next >= 3'(RAIL_DECISIONS);
     assign count_out = decisions_next >= 6'(MAX_DECISIONS) && !dither;
+    assign remaining = pending & ~(3'b001 << channel);
 
     // lowest channel still pending
     function automatic logic [1:0] first_channel(input logic [2:0] set);
@@ -127,11 +133,14 @@ module trim_engine (
         else             return 2'd2;
     endfunction
 
+    assign next_channel = first_channel(pending);
+
     always_ff @(posedge fck or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
             frame <= '0;
             channel <= '0;
+            switching <= 1'b0;
             pending <= '0;
             loaded <= 1'b0;
             strobed <= 1'b0;
@@ -169,10 +178,10 @@ module trim_engine (
                 SETTLE: begin
                     if (powered_down) begin
                         state <= IDLE;
-                    end else if (settle_count == 0) begin
+                    end else if (hold_count == 0) begin
                         state <= TRIM;
-                        channel <= first_channel(pending);
-                        code[first_channel(pending)] <= MID_CODE;
+                        channel <= next_channel;
+                        code[next_channel] <= MID_CODE;
                         frame <= '0;
                         strobed <= 1'b0;
                         have_previous <= 1'b0;
@@ -186,7 +195,10 @@ module trim_engine (
                         // mission mode abandons the trim
                         state <= IDLE;
                         frame <= '0;
+                        switching <= 1'b0;
                         pending <= '0;
+                    end else if (switching) begin
+                        switching <= 1'b0;
                     end else if (frame == 0 && strobed) begin
                         // p holds the decision strobed one frame ago
                         strobed <= 1'b0;
@@ -202,12 +214,13 @@ module trim_engine (
                             pending[channel] <= 1'b0;
                             frame <= '0;
 
-                            if ((pending & ~(3'b001 << channel)) == 3'b000) begin
+                            if (remaining == 3'b000) begin
                                 state <= IDLE;
                                 done <= 1'b1;
                             end else begin
-                                channel <= first_channel(pending & ~(3'b001 << channel));
-                                code[first_channel(pending & ~(3'b001 << channel))] <= MID_CODE;
+                                switching <= SWITCH_FRAME;
+                                channel <= first_channel(remaining);
+                                code[first_channel(remaining)] <= MID_CODE;
                                 have_previous <= 1'b0;
                                 rail_run <= '0;
                                 decisions <= '0;
@@ -228,20 +241,62 @@ module trim_engine (
         end
     end
 
-    // detector controls
-    always_comb begin
-        pd = powered_down;
-        rst = state != TRIM || frame == 0;
-        int1 = state == TRIM && frame >= 1 && frame <= 9 && frame != 5;
-        intn = state == TRIM && frame >= 1 && frame <= 9 && frame != 9;
-        stb = state == TRIM && frame == 4'(LAST_FRAME);
-        sel2 = state == TRIM && channel == 2'd0;
-        sel3 = state == TRIM && channel == 2'd1;
-        sel4 = state == TRIM && channel == 2'd2;
-    end
-
+    assign trimming = state == TRIM;
+    assign settling = state == SETTLE;
     assign c2 = code[0];
     assign c3 = code[1];
     assign c4 = code[2];
+
+endmodule
+
+module trim_engine (
+    input  logic        fck,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [2:0]  trim_mask,
+    input  logic        p,
+    input  logic [14:0] code_in,
+    input  logic        mission,
+    output logic [4:0]  c2,
+    output logic [4:0]  c3,
+    output logic [4:0]  c4,
+    output logic        sel2,
+    output logic        sel3,
+    output logic        sel4,
+    output logic        rst,
+    output logic        int1,
+    output logic        intn,
+    output logic        stb,
+    output logic        pd,
+    output logic        done,
+    output logic [2:0]  frozen,
+    output logic        out_of_range
+);
+
+    logic       trimming;
+    logic [3:0] frame;
+    logic [1:0] channel;
+
+    // no hold after reset and no switch frame, as the unchopped detector was built
+    trim_sequencer #(
+        .RESET_HOLD_FRAMES(0),
+        .PD_HOLD_FRAMES(40),
+        .SWITCH_FRAME(1'b0)
+    ) sequencer (
+        .fck, .rst_n, .start, .trim_mask, .p, .code_in, .mission,
+        .c2, .c3, .c4, .trimming, .settling(), .switching(), .frame, .channel,
+        .next_channel(), .powered_down(pd), .done, .frozen, .out_of_range
+    );
+
+    // detector controls
+    always_comb begin
+        rst = !trimming || frame == 0;
+        int1 = trimming && frame >= 1 && frame <= 9 && frame != 5;
+        intn = trimming && frame >= 1 && frame <= 9 && frame != 9;
+        stb = trimming && frame == 4'd10;
+        sel2 = trimming && channel == 2'd0;
+        sel3 = trimming && channel == 2'd1;
+        sel4 = trimming && channel == 2'd2;
+    end
 
 endmodule
