@@ -24,6 +24,9 @@ rtl:
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/trim_engine.vvp rtl/trim_engine.sv benches/trim_engine_cosim.sv
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/trim_engine.sv; synth -top trim_engine; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+	iverilog -g2012 -Wall -s trim_engine_b_cosim -o $(BUILD)/rtl/trim_engine_b.vvp \
+		rtl/trim_engine.sv rtl/trim_engine_b.sv benches/trim_engine_b_cosim.sv
+	yosys -q -l $(BUILD)/rtl/synth_b.log -p "read_slang rtl/trim_engine.sv rtl/trim_engine_b.sv --top trim_engine_b; synth -top trim_engine_b; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
 
 logic:
 	SIGNOFF_DIR=$(BUILD)/logic sh benches/logic.sh
