@@ -12,7 +12,7 @@
 module trim_sequencer #(
     parameter int RESET_HOLD_FRAMES = 40,
     parameter int PD_HOLD_FRAMES = 40,
-    parameter bit SWITCH_FRAME = 1'b1
+    parameter int SWITCH_FRAMES = 2
 ) (
     input  logic        fck,
     input  logic        rst_n,
@@ -29,7 +29,7 @@ module trim_sequencer #(
     output logic        switching,
     output logic [3:0]  frame,
     output logic [1:0]  channel,
-    output logic [1:0]  next_channel,
+    output logic [1:0]  select_channel,
     output logic        powered_down,
     output logic        done,
     output logic [2:0]  frozen,
@@ -96,6 +96,9 @@ module trim_sequencer #(
     // sequencer state
     state_t      state;
     logic [2:0]  pending;       // channels still to trim
+    logic [1:0]  switch_count;
+    logic [1:0]  last_channel;
+    logic        finishing;     // switch frames after the last channel froze
     logic        loaded;
     logic        strobed;       // a decision of this channel waits to be read
     logic [4:0]  code [3];
@@ -133,14 +136,22 @@ module trim_sequencer #(
         else             return 2'd2;
     endfunction
 
-    assign next_channel = first_channel(pending);
+    // The detector's select keeps the old channel through the first switch frame, where the
+    // retimed bn still holds from the read frame, and takes the new one in the second. The
+    // same frames follow the last channel, so the select drops only after bn is off.
+    assign switching = switch_count != 0;
+    assign select_channel = state != TRIM ? first_channel(pending)
+                          : switch_count == 2'(SWITCH_FRAMES) && SWITCH_FRAMES > 1 ? last_channel
+                          : channel;
 
     always_ff @(posedge fck or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
             frame <= '0;
             channel <= '0;
-            switching <= 1'b0;
+            switch_count <= '0;
+            last_channel <= '0;
+            finishing <= 1'b0;
             pending <= '0;
             loaded <= 1'b0;
             strobed <= 1'b0;
@@ -180,8 +191,8 @@ module trim_sequencer #(
                         state <= IDLE;
                     end else if (hold_count == 0) begin
                         state <= TRIM;
-                        channel <= next_channel;
-                        code[next_channel] <= MID_CODE;
+                        channel <= first_channel(pending);
+                        code[first_channel(pending)] <= MID_CODE;
                         frame <= '0;
                         strobed <= 1'b0;
                         have_previous <= 1'b0;
@@ -195,10 +206,16 @@ module trim_sequencer #(
                         // mission mode abandons the trim
                         state <= IDLE;
                         frame <= '0;
-                        switching <= 1'b0;
+                        switch_count <= '0;
+                        finishing <= 1'b0;
                         pending <= '0;
                     end else if (switching) begin
-                        switching <= 1'b0;
+                        switch_count <= switch_count - 2'd1;
+                        if (switch_count == 2'd1 && finishing) begin
+                            state <= IDLE;
+                            done <= 1'b1;
+                            finishing <= 1'b0;
+                        end
                     end else if (frame == 0 && strobed) begin
                         // p holds the decision strobed one frame ago
                         strobed <= 1'b0;
@@ -214,11 +231,16 @@ module trim_sequencer #(
                             pending[channel] <= 1'b0;
                             frame <= '0;
 
-                            if (remaining == 3'b000) begin
+                            if (remaining == 3'b000 && SWITCH_FRAMES == 0) begin
                                 state <= IDLE;
                                 done <= 1'b1;
+                            end else if (remaining == 3'b000) begin
+                                switch_count <= 2'(SWITCH_FRAMES);
+                                last_channel <= channel;
+                                finishing <= 1'b1;
                             end else begin
-                                switching <= SWITCH_FRAME;
+                                switch_count <= 2'(SWITCH_FRAMES);
+                                last_channel <= channel;
                                 channel <= first_channel(remaining);
                                 code[first_channel(remaining)] <= MID_CODE;
                                 have_previous <= 1'b0;
@@ -277,15 +299,15 @@ module trim_engine (
     logic [3:0] frame;
     logic [1:0] channel;
 
-    // no hold after reset and no switch frame, as the unchopped detector was built
+    // no hold after reset and no switch frames, as the unchopped detector was built
     trim_sequencer #(
         .RESET_HOLD_FRAMES(0),
         .PD_HOLD_FRAMES(40),
-        .SWITCH_FRAME(1'b0)
+        .SWITCH_FRAMES(0)
     ) sequencer (
         .fck, .rst_n, .start, .trim_mask, .p, .code_in, .mission,
         .c2, .c3, .c4, .trimming, .settling(), .switching(), .frame, .channel,
-        .next_channel(), .powered_down(pd), .done, .frozen, .out_of_range
+        .select_channel(), .powered_down(pd), .done, .frozen, .out_of_range
     );
 
     // detector controls

@@ -1,8 +1,9 @@
 // Trim engine for the chopped detector, built on trim_sequencer (rtl/trim_engine.sv).
 // Each output is a level that the detector retimes on its own edge of fck or fckq, so the
 // engine sets every control of the control table by the frame of the decision alone. No window
-// opens for RESET_HOLD_FRAMES after reset or PD_HOLD_FRAMES after pd falls, and a change of
-// channel puts one reset frame between decisions, with the new select already set.
+// opens for RESET_HOLD_FRAMES after reset or PD_HOLD_FRAMES after pd falls. A change of
+// channel puts two reset frames between decisions, so the detector's select never changes on
+// the edge where a gate takes or leaves channel n.
 
 `timescale 1ns / 1ps
 
@@ -40,30 +41,24 @@ module trim_engine_b #(
     logic       settling;
     logic       switching;
     logic [3:0] frame;
-    logic [1:0] channel;
-    logic [1:0] next_channel;
+    logic [1:0] select_channel;
 
     trim_sequencer #(
         .RESET_HOLD_FRAMES(RESET_HOLD_FRAMES),
         .PD_HOLD_FRAMES(PD_HOLD_FRAMES),
-        .SWITCH_FRAME(1'b1)
+        .SWITCH_FRAMES(2)
     ) sequencer (
         .fck, .rst_n, .start, .trim_mask, .p, .code_in, .mission,
-        .c2, .c3, .c4, .trimming, .settling, .switching, .frame, .channel, .next_channel,
+        .c2, .c3, .c4, .trimming, .settling, .switching, .frame, .channel(), .select_channel,
         .powered_down(pd), .done, .frozen, .out_of_range
     );
 
     // decision frames
     logic       deciding;
     logic       outer_pairs;
-    logic [1:0] selected;
 
     assign deciding = trimming && !switching;
     assign outer_pairs = frame <= 4'd1 || frame == 4'd7 || frame == 4'd8;
-
-    // The select is set while the trim settles and in the switch frame, so the detector's
-    // retimed select is a frame old when bn first makes.
-    assign selected = trimming ? channel : next_channel;
 
     always_comb begin
         a1 = deciding && outer_pairs;
@@ -73,9 +68,9 @@ module trim_engine_b #(
         crossed = deciding && frame >= 4'd2 && frame <= 4'd5;
         rst = !deciding || frame == 4'd10;
         stb = deciding && frame == 4'd10;
-        sel2 = (trimming || settling) && selected == 2'd0;
-        sel3 = (trimming || settling) && selected == 2'd1;
-        sel4 = (trimming || settling) && selected == 2'd2;
+        sel2 = (trimming || settling) && select_channel == 2'd0;
+        sel3 = (trimming || settling) && select_channel == 2'd1;
+        sel4 = (trimming || settling) && select_channel == 2'd2;
     end
 
 endmodule
