@@ -136,6 +136,7 @@ module trim_engine_b_tb;
     int   shortest_reset_hold = 1000;
     int   shortest_pd_hold = 1000;
     int   decisions = 0;
+    int   stray_pulses = 0;
     int   sequence_length [3];
     int   sequence_code [3][MAX_SEQUENCE];
 
@@ -238,9 +239,10 @@ module trim_engine_b_tb;
             pulses[position] |= {a_one, a_channel, b_one, b_channel};
             if (cross_r) pulses_crossed[position] |= {a_one, a_channel, b_one, b_channel};
         end
+        if (position < 0) stray_pulses++;
         if (a_channel || b_channel) begin
-            if (window_code < 0) window_code = code_of(channel);
-            else if (window_code != code_of(channel)) fail("code moved inside a window");
+            if (position >= 0 && window_code < 0) window_code = code_of(channel);
+            else if (position >= 0 && window_code != code_of(channel)) fail("code moved inside a window");
             width = PULSE_PS - (real'(code_of(channel)) - crossing[channel]);
             channel_pulses++;
         end else begin
@@ -251,15 +253,17 @@ module trim_engine_b_tb;
         else                                 held -= width;
     endtask
 
-    // The old select and the gate enables are read before the retiming flops update.
+    // A select that makes on the edge where a gate takes or leaves channel n can pass a stale
+    // sense or psi. A break alone only pulls the gate's inputs low. The old select and the gate
+    // enables are read before the retiming flops update.
     always @(posedge fck) begin
         logic [2:0] old_sel;
         logic       old_enables;
         old_sel = sel_r;
         old_enables = an_r || bn_r;
         #0.2;
-        if (sel_r !== old_sel && (old_enables || an_r || bn_r))
-            fail("select changed on an edge where a gate takes or leaves channel n");
+        if (sel_r !== old_sel && sel_r !== 3'b000 && (old_enables || an_r || bn_r))
+            fail("select made on an edge where a gate takes or leaves channel n");
         track_frame();
         #(SLOT_NS / 2 - 0.2);
         pulse(1);
@@ -437,6 +441,38 @@ module trim_engine_b_tb;
         if (c2 !== second[4:0] || c3 !== second[9:5]) fail("untrimmed codes lost after mission mode");
     endtask
 
+    // mission mode in the middle of a window abandons the trim, and a new one runs after the pd hold
+    task automatic abandon_case(input int frames_before);
+        int final_code, count;
+        bit out;
+        cases++;
+        rst_n = 1'b0;
+        start = 1'b0;
+        trim_mask = 3'b010;
+        code_in = {5'd16, 5'd16, 5'd16};
+        crossing[0] = 16.0;
+        crossing[1] = 12.3;
+        crossing[2] = 16.0;
+        stale = 1'b0;
+        repeat (3) @(negedge fck);
+        rst_n = 1'b1;
+        start = 1'b1;
+        repeat (frames_before) @(negedge fck);
+        mission = 1'b1;
+        start = 1'b0;
+        repeat (20) @(negedge fck);
+        mission = 1'b0;
+        for (int channel = 0; channel < 3; channel++) sequence_length[channel] = 0;
+        repeat (4) @(negedge fck);
+        start = 1'b1;
+        wait_done();
+        start = 1'b0;
+        reference(crossing[1], final_code, count, out);
+        if (c3 !== 5'(final_code)) fail($sformatf("channel 3 ends at %0d after an abandoned trim, model %0d", c3, final_code));
+        if (sequence_length[1] != count) fail($sformatf("channel 3 took %0d decisions after an abandoned trim, model %0d",
+                                                        sequence_length[1], count));
+    endtask
+
     // reset test: every output known while reset holds, with unknown inputs
     task automatic reset_test;
         logic [30:0] outputs;
@@ -480,6 +516,9 @@ module trim_engine_b_tb;
         run_case(3'b000, 10.0, 10.0, 10.0, {5'd7, 5'd8, 5'd9}, 1'b0);
         // mission mode, then a trim of channel 4 after pd falls
         mission_case({5'd30, 5'd2, 5'd11}, {5'd4, 5'd25, 5'd19});
+        // pd rises with gate B on channel n, and with gate A crossed
+        abandon_case(90);
+        abandon_case(95);
 
         if (shortest_reset_hold < RESET_HOLD)
             fail($sformatf("first reset frame %0d frames after reset", shortest_reset_hold));
@@ -491,6 +530,7 @@ module trim_engine_b_tb;
         $display("decisions = %0d", decisions);
         $display("reset_hold_frames = %0d", shortest_reset_hold);
         $display("pd_hold_frames = %0d", shortest_pd_hold);
+        $display("stray_pulses = %0d", stray_pulses);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -57,7 +57,7 @@ module trim_engine_b #(
     logic       deciding;
     logic       outer_pairs;
 
-    assign deciding = trimming && !switching;
+    assign deciding = trimming && !switching && !pd;
     assign outer_pairs = frame <= 4'd1 || frame == 4'd7 || frame == 4'd8;
 
     always_comb begin
@@ -68,9 +68,9 @@ module trim_engine_b #(
         crossed = deciding && frame >= 4'd2 && frame <= 4'd5;
         rst = !deciding || frame == 4'd10;
         stb = deciding && frame == 4'd10;
-        sel2 = (trimming || settling) && select_channel == 2'd0;
-        sel3 = (trimming || settling) && select_channel == 2'd1;
-        sel4 = (trimming || settling) && select_channel == 2'd2;
+        sel2 = (trimming || settling) && !pd && select_channel == 2'd0;
+        sel3 = (trimming || settling) && !pd && select_channel == 2'd1;
+        sel4 = (trimming || settling) && !pd && select_channel == 2'd2;
     end
 
 endmodule
