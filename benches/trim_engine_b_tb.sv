@@ -7,10 +7,11 @@ module trim_engine_b_tb;
     localparam real FRAME_NS = 2.5;
     localparam real SLOT_NS = 0.625;
     localparam real OUTPUT_DELAY_NS = 0.15;
-    localparam int FRAME_LIMIT = 1800;
+    parameter int FRAME_LIMIT = 1800;
     localparam int MAX_SEQUENCE = 40;
-    localparam int RESET_HOLD = 40;
-    localparam int PD_HOLD = 40;
+    parameter int RESET_HOLD = 40;
+    parameter int PD_HOLD = 40;
+    parameter string LABEL = "";
     localparam real PULSE_PS = 200.0;
 
     logic        fck = 1'b0;
@@ -29,7 +30,7 @@ module trim_engine_b_tb;
     always #(FRAME_NS / 2) fck = ~fck;
     always @(fck) fckq <= #(SLOT_NS) fck;
 
-    trim_engine_b dut (.*);
+    trim_engine_b #(.RESET_HOLD_FRAMES(RESET_HOLD), .PD_HOLD_FRAMES(PD_HOLD)) dut (.*);
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -205,10 +206,11 @@ module trim_engine_b_tb;
             fail("select changed inside a decision");
         end
 
+        // the reset hold counts frames with pd low
         if (!rst_n) begin
             frames_since_release = 0;
             after_release = 1;
-        end else begin
+        end else if (!pd_d) begin
             frames_since_release++;
         end
         if (pd_d) begin
@@ -441,6 +443,34 @@ module trim_engine_b_tb;
         if (c2 !== second[4:0] || c3 !== second[9:5]) fail("untrimmed codes lost after mission mode");
     endtask
 
+    // mission mode inside the reset hold, which must not shorten it
+    task automatic early_mission_case(input int frames_before);
+        int final_code, count;
+        bit out;
+        cases++;
+        rst_n = 1'b0;
+        start = 1'b0;
+        trim_mask = 3'b001;
+        code_in = {5'd16, 5'd16, 5'd16};
+        crossing[0] = 19.8;
+        crossing[1] = 16.0;
+        crossing[2] = 16.0;
+        stale = 1'b1;
+        for (int channel = 0; channel < 3; channel++) sequence_length[channel] = 0;
+        repeat (3) @(negedge fck);
+        rst_n = 1'b1;
+        repeat (frames_before) @(negedge fck);
+        mission = 1'b1;
+        repeat (20) @(negedge fck);
+        mission = 1'b0;
+        repeat (4) @(negedge fck);
+        start = 1'b1;
+        wait_done();
+        start = 1'b0;
+        reference(crossing[0], final_code, count, out);
+        if (c2 !== 5'(final_code)) fail($sformatf("channel 2 ends at %0d after an early power-down, model %0d", c2, final_code));
+    endtask
+
     // mission mode in the middle of a window abandons the trim, and a new one runs after the pd hold
     task automatic abandon_case(input int frames_before);
         int final_code, count;
@@ -519,6 +549,8 @@ module trim_engine_b_tb;
         // pd rises with gate B on channel n, and with gate A crossed
         abandon_case(90);
         abandon_case(95);
+        // pd early in the reset hold
+        early_mission_case(10);
 
         if (shortest_reset_hold < RESET_HOLD)
             fail($sformatf("first reset frame %0d frames after reset", shortest_reset_hold));
@@ -526,13 +558,13 @@ module trim_engine_b_tb;
             fail($sformatf("first reset frame %0d frames after pd fell", shortest_pd_hold));
         if (decisions == 0) fail("no decision strobed");
 
-        $display("cases = %0d", cases);
-        $display("decisions = %0d", decisions);
-        $display("reset_hold_frames = %0d", shortest_reset_hold);
-        $display("pd_hold_frames = %0d", shortest_pd_hold);
-        $display("stray_pulses = %0d", stray_pulses);
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("%0scases = %0d", LABEL, cases);
+        $display("%0sdecisions = %0d", LABEL, decisions);
+        $display("%0sreset_hold_frames = %0d", LABEL, shortest_reset_hold);
+        $display("%0spd_hold_frames = %0d", LABEL, shortest_pd_hold);
+        $display("%0sstray_pulses = %0d", LABEL, stray_pulses);
+        $display("%0sfailures = %0d", LABEL, failures);
+        $display("%0sunknown_outputs = %0d", LABEL, unknown_outputs);
         $finish;
     end
 

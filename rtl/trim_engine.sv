@@ -76,7 +76,10 @@ module trim_sequencer #(
     end
 
     // The detector's bias needs time to settle after reset and after power-down, so the count
-    // starts at reset, reloads whenever pd falls, and a trim waits in SETTLE until it has run out.
+    // starts at reset and a trim waits in SETTLE until it has run out. The count stands still
+    // while pd is high, and pd's fall raises it to PD_HOLD_FRAMES at least. A power-down
+    // early in the reset hold must not cut it short, because the decoupling that is still
+    // charging keeps its shortfall through pd.
     logic                  pd_last;
     logic [HOLD_WIDTH-1:0] hold_count;
 
@@ -86,8 +89,10 @@ module trim_sequencer #(
             hold_count <= HOLD_WIDTH'(RESET_HOLD_FRAMES);
         end else begin
             pd_last <= mission_sync[1];
-            if (pd_last && !mission_sync[1]) hold_count <= HOLD_WIDTH'(PD_HOLD_FRAMES);
-            else if (hold_count != 0)        hold_count <= hold_count - 1'b1;
+            if (pd_last && !mission_sync[1] && hold_count < HOLD_WIDTH'(PD_HOLD_FRAMES))
+                hold_count <= HOLD_WIDTH'(PD_HOLD_FRAMES);
+            else if (!pd_last && hold_count != 0)
+                hold_count <= hold_count - 1'b1;
         end
     end
 
