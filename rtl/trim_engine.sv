@@ -3,9 +3,9 @@
 // mid-code, through decisions of eleven frames (reset, nine window frames, strobe), and reads
 // each decision at the end of the next decision's reset frame. A channel freezes when its code
 // dithers, or with out_of_range after four saturated decisions on a rail or 32 decisions
-// without a dither. In mission mode the codes follow code_in and pd powers the detector down.
-// trim_engine is the top for the unchopped detector, which retimes every control on fck and
-// opens no window for 40 frames after pd falls.
+// without a dither. In mission mode the codes follow code_in and pd powers the detector down,
+// and no trim starts until a hold count after reset and after pd falls has run out.
+// trim_engine is the top for the unchopped detector, which retimes every control on fck.
 
 `timescale 1ns / 1ps
 

@@ -2,8 +2,8 @@
 // Each output is a level that the detector retimes on its own edge of fck or fckq, so the
 // engine sets every control of the control table by the frame of the decision alone. No window
 // opens for RESET_HOLD_FRAMES after reset or PD_HOLD_FRAMES after pd falls. A change of
-// channel puts two reset frames between decisions, so the detector's select never changes on
-// the edge where a gate takes or leaves channel n.
+// channel puts two reset frames between decisions, so the detector's select never makes a
+// channel on the edge where a gate takes or leaves channel n.
 
 `timescale 1ns / 1ps
 
