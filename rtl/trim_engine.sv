@@ -144,7 +144,7 @@ module trim_sequencer #(
     // The detector's select keeps the old channel through the first switch frame, where the
     // retimed bn still holds from the read frame, and takes the new one in the second. The
     // same frames follow the last channel, so the select drops only after bn is off.
-    assign switching = switch_count != 0;
+    assign switching = SWITCH_FRAMES > 0 && switch_count != 0;
     assign select_channel = state != TRIM ? first_channel(pending)
                           : switch_count == 2'(SWITCH_FRAMES) && SWITCH_FRAMES > 1 ? last_channel
                           : channel;
