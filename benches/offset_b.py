@@ -216,10 +216,15 @@ def frame_mark_ps(frame, timing):
 
 
 def pair_marks_ps(channel, timing):
-    """Frame 1's instants before Q_1, between Q_1 and Q_n, and after Q_n, where both caps are still."""
+    """Frame 1's instants before Q_1, between Q_1 and Q_n, and after Q_n, where both caps are still.
+
+    The middle one is 50 ps after Q_n opens at the pins of slot 2 or later, which is
+    before that pulse has passed the gate and its two drivers, and at least 360 ps after
+    Q_1 has closed, by which time its charge is in at every corner.
+    """
     before = frame_mark_ps(1, timing)
-    between = slot_start_ps(1, 2, timing) + min(timing.latency_ps, 0.0) - 20.0
-    after = slot_start_ps(1, channel, timing) + SLOT_PS - 10.0
+    between = slot_start_ps(1, 2, timing) + max(timing.latency_ps, 0.0) + 50.0
+    after = frame_mark_ps(2, timing)
     return before, between, after
 
 

@@ -1,10 +1,10 @@
 * Integrating capacitors and their reset to vcm
 
 .subckt chop_capacitors ca cb vcm rst vdd vss
-* 10.6 um square is about 170 fF, and the comparator input, the crossing, x or y
-* and the wiring add about 90 fF on each side
-XCa ca vss cap_cmim w=10.6u l=10.6u
-XCb cb vss cap_cmim w=10.6u l=10.6u
+* 14 um square is about 290 fF, so that a 225 ps pulse at tt moves a
+* capacitor by about 110 mV and the source cascode stays out of triode
+XCa ca vss cap_cmim w=14u l=14u
+XCb cb vss cap_cmim w=14u l=14u
 
 * reset
 Xri rst rstb vdd vss det_inv

@@ -12,13 +12,13 @@ Xns crossb cross_b straight_b vdd vss det_nand2 wn=4u wp=4u
 Xos cross cross_on straight vdd vss det_nor2 wn=2u wp=12u
 
 * pass gates, mirrored about the axis between Cs_a and Cs_b
-* 4 um and 8 um drop about 100 mV at 160 uA. Wider ones would keep the cascodes
-* further from their edge, but x and y would then carry more of C across each
-* change of state.
-Xxa x ca straight straight_b vdd vss det_tg wn=4u wp=8u
-Xyb y cb straight straight_b vdd vss det_tg wn=4u wp=8u
-Xxb x cb cross_on cross_b vdd vss det_tg wn=4u wp=8u
-Xya y ca cross_on cross_b vdd vss det_tg wn=4u wp=8u
+* 6 um and 12 um drop about 70 mV at 160 uA, which the source cascode needs
+* for its headroom at the top of the excursion. Wider ones would let x and y
+* carry more of C across each change of state.
+Xxa x ca straight straight_b vdd vss det_tg wn=6u wp=12u
+Xyb y cb straight straight_b vdd vss det_tg wn=6u wp=12u
+Xxb x cb cross_on cross_b vdd vss det_tg wn=6u wp=12u
+Xya y ca cross_on cross_b vdd vss det_tg wn=6u wp=12u
 
 * wiring from the pump
 XWx x vss cparasitic c=3f
