@@ -42,7 +42,7 @@ def pulses(channel, timing):
     result = []
     for gate, frame, slot in schedule:
         start = ob.slot_start_ps(frame, slot, timing)
-        result.append((gate, frame, slot, start + timing.latency_ps, start + ob.SLOT_PS / 2))
+        result.append((gate, frame, slot, start + timing.latency_ps, start + timing.edges["mckd_fall"]))
     return sorted(result, key=lambda pulse: pulse[3])
 
 
@@ -50,11 +50,11 @@ def edge_time_ps(kind, frame, timing):
     if kind == "fck_rise":
         return ob.fck_edge_ps(frame)
     if kind == "fck_fall":
-        return ob.fck_edge_ps(frame) + 2 * ob.SLOT_PS
+        return ob.fck_edge_ps(frame) + timing.edges["fck_fall"] - timing.edges["fck_rise"]
     if kind == "fckq_rise":
         return ob.fckq_rise_ps(frame, timing)
     if kind == "fckq_fall":
-        return ob.fckq_rise_ps(frame, timing) + 2 * ob.SLOT_PS
+        return ob.fckq_rise_ps(frame, timing) + timing.edges["fckq_fall"] - timing.edges["fckq_rise"]
     raise HoldError(f"no clock edge {kind!r}")
 
 
@@ -277,8 +277,7 @@ def main(argv=None):
     log = os.path.join(directory, "hold_b.log")
     try:
         timing = ob.corner_timing(corner)
-        print(f"timing: latency {timing.latency_ps} ps, fck {timing.fck_after_mckd_ps} ps after mckd falls, "
-              f"from {timing.source}", file=sys.stderr)
+        print(f"timing: {timing.describe()}", file=sys.stderr)
         write_deck(deck, header, netlist, vdd, timing, args.channel, args.skew_ps)
         with open(log, "w") as output:
             result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=output,

@@ -66,37 +66,121 @@ class OffsetError(RuntimeError):
     pass
 
 
-class Timing:
-    """Where the phase path puts the detector's inputs at one corner, in ps."""
+SIGNALS = ("mckd", "sense", "psi", "fck", "fckq")
 
-    def __init__(self, latency_ps, fck_after_mckd_ps=FCK_AFTER_MCKD_PS, source="default"):
-        if not -100.0 < latency_ps < 300.0:
-            raise OffsetError(f"sense latency of {latency_ps} ps is outside -100 to 300 ps")
+
+class Timing:
+    """Where the phase path puts the detector's inputs at one corner: 50% instants in ps
+    from mckd rising in slot 1 (sense is channel 1's, and the other channels follow a
+    slot apart), and each signal's 10 to 90% rise and fall times."""
+
+    def __init__(self, latency_ps, fck_after_mckd_ps=FCK_AFTER_MCKD_PS, source="default", edges=None, slews=None):
         if not 0.0 < fck_after_mckd_ps < SLOT_PS / 2:
             raise OffsetError(f"fck {fck_after_mckd_ps} ps after the mckd fall is not in mckd's low half")
-        self.latency_ps = latency_ps
-        self.fck_after_mckd_ps = fck_after_mckd_ps
+        # psi_n rises 100 ps after mckd falls in slot n - 2 and falls 100 ps after the fall in slot n
+        self.edges = {
+            "mckd_fall": SLOT_PS / 2,
+            "sense_rise": latency_ps,
+            "psi_rise": SLOT_PS / 2 + 100.0 - 2 * SLOT_PS,
+            "psi_fall": SLOT_PS / 2 + 100.0,
+            "fck_rise": fck_after_mckd_ps - SLOT_PS / 2,
+            "fck_fall": fck_after_mckd_ps - SLOT_PS / 2 + 2 * SLOT_PS,
+            "fckq_rise": SLOT_PS / 2 + fck_after_mckd_ps,
+            "fckq_fall": SLOT_PS / 2 + fck_after_mckd_ps + 2 * SLOT_PS,
+        }
+        self.edges.update(edges or {})
+        self.slews = {f"{signal}_{edge}": EDGE_PS * 0.8 for signal in SIGNALS for edge in ("rise", "fall")}
+        self.slews.update(slews or {})
         self.source = source
+        self._check()
+
+    def _check(self):
+        e = self.edges
+        if not -100.0 < e["sense_rise"] < 300.0:
+            raise OffsetError(f"sense latency of {e['sense_rise']} ps is outside -100 to 300 ps")
+        if not 100.0 < e["mckd_fall"] < SLOT_PS - 100.0:
+            raise OffsetError(f"mckd falls {e['mckd_fall']} ps after it rises")
+        if not -SLOT_PS < e["fck_rise"] < 0.0:
+            raise OffsetError(f"fck rises {e['fck_rise']} ps from slot 1, outside slot 4")
+        for name, (low, high) in (("fck_fall", (SLOT_PS, 2 * SLOT_PS)), ("fckq_rise", (0.0, SLOT_PS)),
+                                  ("fckq_fall", (2 * SLOT_PS, 3 * SLOT_PS)),
+                                  ("psi_rise", (-2 * SLOT_PS, -SLOT_PS)), ("psi_fall", (0.0, SLOT_PS))):
+            if not low < e[name] < high:
+                raise OffsetError(f"{name} at {e[name]} ps from slot 1 lies outside {low} to {high} ps")
+        for name, slew in self.slews.items():
+            if not 0.0 < slew < 200.0:
+                raise OffsetError(f"10 to 90% time of {name} is {slew} ps")
+
+    @property
+    def latency_ps(self):
+        return self.edges["sense_rise"]
+
+    @property
+    def fck_after_mckd_ps(self):
+        return self.edges["fck_rise"] + SLOT_PS - self.edges["mckd_fall"]
 
     @property
     def fck_to_slot1_ps(self):
-        return SLOT_PS / 2 - self.fck_after_mckd_ps
+        return -self.edges["fck_rise"]
+
+    def describe(self):
+        return (f"latency {self.latency_ps:.1f} ps, mckd high {self.edges['mckd_fall']:.1f} ps, "
+                f"fck {self.fck_after_mckd_ps:.1f} ps after mckd falls, from {self.source}")
+
+
+# columns of the phase path's table, each a 50% instant in ps from mck rising in slot 1
+EDGE_COLUMNS = {
+    "mckd_rise": "mckd_rise_ps", "mckd_fall": "mckd_fall_ps", "sense_rise": "sense1_rise_ps",
+    "psi_rise": "psi1_rise_ps", "psi_fall": "psi1_fall_ps", "fck_rise": "fck_rise_ps",
+    "fck_fall": "fck_fall_ps", "fckq_rise": "fckq_rise_ps", "fckq_fall": "fckq_fall_ps",
+}
+
+
+def wrap(time_ps, low_ps):
+    """time_ps moved by whole frames into [low_ps, low_ps + frame)."""
+    return (time_ps - low_ps) % FRAME_PS + low_ps
+
+
+def timing_from_row(row, source):
+    try:
+        times = {name: float(row[column]) for name, column in EDGE_COLUMNS.items()}
+    except (KeyError, TypeError, ValueError):
+        raise OffsetError(f"{source}: a row lacks one of " + ", ".join(EDGE_COLUMNS.values())) from None
+    origin = times.pop("mckd_rise")
+    relative = {name: time - origin for name, time in times.items()}
+    edges = {
+        "mckd_fall": wrap(relative["mckd_fall"], 0.0),
+        "sense_rise": wrap(relative["sense_rise"], -SLOT_PS),
+        "psi_rise": wrap(relative["psi_rise"], -2 * SLOT_PS),
+        "psi_fall": wrap(relative["psi_fall"], 0.0),
+        "fck_rise": wrap(relative["fck_rise"], -SLOT_PS),
+        "fck_fall": wrap(relative["fck_fall"], SLOT_PS),
+        "fckq_rise": wrap(relative["fckq_rise"], 0.0),
+        "fckq_fall": wrap(relative["fckq_fall"], 2 * SLOT_PS),
+    }
+    slews = {}
+    for signal in SIGNALS:
+        for edge in ("rise", "fall"):
+            name = "sense1" if signal == "sense" else "psi1" if signal == "psi" else signal
+            column = f"{name}_{edge}_1090_ps"
+            if column in row and row[column] not in (None, ""):
+                try:
+                    slews[f"{signal}_{edge}"] = float(row[column])
+                except ValueError:
+                    raise OffsetError(f"{source}: {column} reads {row[column]!r}") from None
+    return Timing(edges["sense_rise"], source=source, edges=edges, slews=slews)
 
 
 def read_edges(path, corner):
-    """Timing of one corner from a CSV with columns corner, latency_ps and fck_after_mckd_ps."""
+    """Timing of one corner from the phase path's table; lines starting with # are comments."""
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     except OSError as error:
         raise OffsetError(f"cannot read {path}: {error}") from None
     for row in rows:
-        if row.get("corner", "").strip() != corner:
-            continue
-        try:
-            return Timing(float(row["latency_ps"]), float(row["fck_after_mckd_ps"]), source=path)
-        except (KeyError, TypeError, ValueError):
-            raise OffsetError(f"{path}: the row of {corner} lacks latency_ps or fck_after_mckd_ps") from None
+        if (row.get("corner") or "").strip() == corner:
+            return timing_from_row(row, path)
     raise OffsetError(f"{path} has no row for corner {corner!r}")
 
 
@@ -153,34 +237,44 @@ def control_sources(last_frame, channel):
     return "\n".join(lines)
 
 
+def pulse_source(name, rise_ps, fall_ps, rise_slew_ps, fall_slew_ps, period_ps, extra=""):
+    """A PULSE source whose 50% instants are rise_ps (plus extra, a parameter expression)
+    and fall_ps, with 10 to 90% times as given."""
+    rise_full, fall_full = rise_slew_ps / 0.8, fall_slew_ps / 0.8
+    start = rise_ps % period_ps
+    width = (fall_ps - rise_ps) % period_ps - rise_full / 2 - fall_full / 2
+    if width <= 0:
+        raise OffsetError(f"{name} is high for less than its edges")
+    return (f"V{name} {name}_s 0 PULSE(0 {{vdd}} '({start - rise_full / 2:.1f}{extra})*1p' {rise_full:.1f}p "
+            f"{fall_full:.1f}p {width:.1f}p {period_ps:.1f}p)")
+
+
 def clock_sources(timing):
-    """fck rises fck_after_mckd_ps after mckd falls in slot 4 and fckq as much after the fall in slot 1."""
+    """mckd, fck and fckq where the phase path puts them, frame 0's slot 1 at slot_start_ps(0, 1)."""
     slot1 = slot_start_ps(0, 1, timing)
-    fckq = slot1 + SLOT_PS / 2 + timing.fck_after_mckd_ps
+    e, s = timing.edges, timing.slews
     return "\n".join([
-        f"Vmck mck_s 0 PULSE(0 {{vdd}} '({slot1:.1f} - edge/2)*1p' {{edge*1p}} {{edge*1p}} "
-        f"'(slot/2 - edge)*1p' {{slot*1p}})",
-        f"Vfck fck_s 0 PULSE(0 {{vdd}} '({FCK0_PS:.1f} - edge/2)*1p' {{edge*1p}} {{edge*1p}} "
-        f"'(2*slot - edge)*1p' {{frame*1p}})",
-        f"Vfckq fckq_s 0 PULSE(0 {{vdd}} '({fckq:.1f} - edge/2)*1p' {{edge*1p}} {{edge*1p}} "
-        f"'(2*slot - edge)*1p' {{frame*1p}})",
+        pulse_source("mck", slot1, slot1 + e["mckd_fall"], s["mckd_rise"], s["mckd_fall"], SLOT_PS),
+        pulse_source("fck", slot1 + e["fck_rise"], slot1 + e["fck_fall"], s["fck_rise"], s["fck_fall"], FRAME_PS),
+        pulse_source("fckq", slot1 + e["fckq_rise"], slot1 + e["fckq_fall"], s["fckq_rise"], s["fckq_fall"], FRAME_PS),
     ])
 
 
 def phase_sources(timing, channel):
-    """sense_n rises latency_ps into slot n, psi_n 100 ps after mckd falls in slot n - 2, both for two slots."""
+    """sense_n and psi_n as channel 1's, n - 1 slots later; channel `channel` carries the skew."""
     slot1 = slot_start_ps(0, 1, timing)
+    e, s = timing.edges, timing.slews
     lines = []
     for n in range(1, 5):
-        sense = (slot1 + (n - 1) * SLOT_PS + timing.latency_ps) % FRAME_PS
-        psi = (slot1 + (n - 3) * SLOT_PS + SLOT_PS / 2 + 100.0) % FRAME_PS
+        shift = slot1 + (n - 1) * SLOT_PS
         skew = " + skew_ps" if n == channel else ""
-        for name, start, extra in ((f"sense{n}", sense, skew), (f"psi{n}", psi, "")):
-            lines.append(
-                f"V{name} {name}_s 0 PULSE(0 {{vdd}} '({start:.1f}{extra} - edge/2)*1p' {{edge*1p}} {{edge*1p}} "
-                f"'(2*slot - edge)*1p' {{frame*1p}})"
-            )
-            lines.append(f"R{name} {name}_s {name} {{rphase}}")
+        # sense is high for two slots, as the phase is
+        lines.append(pulse_source(f"sense{n}", shift + e["sense_rise"], shift + e["sense_rise"] + 2 * SLOT_PS,
+                                  s["sense_rise"], s["sense_fall"], FRAME_PS, skew))
+        lines.append(f"Rsense{n} sense{n}_s sense{n} {{rphase}}")
+        lines.append(pulse_source(f"psi{n}", shift + e["psi_rise"], shift + e["psi_fall"],
+                                  s["psi_rise"], s["psi_fall"], FRAME_PS))
+        lines.append(f"Rpsi{n} psi{n}_s psi{n} {{rphase}}")
     return "\n".join(lines)
 
 
@@ -230,7 +324,7 @@ def pair_marks_ps(channel, timing):
 
 def fckq_rise_ps(frame, timing):
     """fckq rising edge in engine frame `frame`, in the low half of slot 1."""
-    return slot_start_ps(frame, 1, timing) + SLOT_PS / 2 + timing.fck_after_mckd_ps
+    return slot_start_ps(frame, 1, timing) + timing.edges["fckq_rise"]
 
 
 def measure_lines(vdd, timing, channel):
@@ -246,7 +340,7 @@ def measure_lines(vdd, timing, channel):
         f".meas tran ca_lo min v(xdut.ca) from={window:.1f}p to={strobe:.1f}p",
         f".meas tran cb_hi max v(xdut.cb) from={window:.1f}p to={strobe:.1f}p",
         f".meas tran cb_lo min v(xdut.cb) from={window:.1f}p to={strobe:.1f}p",
-        f".meas tran width trig v(sense1) val='vdd/2' td={slot_start_ps(1, 1, timing):.1f}p rise=1 "
+        f".meas tran width trig v(sense1) val='vdd/2' td={slot_start_ps(1, 1, timing) - 100.0:.1f}p rise=1 "
         f"targ v(mckd) val='vdd/2' td={slot_start_ps(1, 1, timing):.1f}p fall=1",
         f".meas tran p_read find v(p) at={read:.1f}p",
         f".meas tran ca_kick find v(xdut.ca) at={kick:.1f}p",
@@ -651,8 +745,7 @@ def main(argv=None):
     design_gain = CORNER_GAIN_MV_PER_PS.get(corner, GAIN_MV_PER_PS)
     try:
         timing = corner_timing(corner)
-        print(f"timing: latency {timing.latency_ps} ps, fck {timing.fck_after_mckd_ps} ps after mckd falls, "
-              f"from {timing.source}", file=sys.stderr)
+        print(f"timing: {timing.describe()}", file=sys.stderr)
         simulator = Simulator(directory, header, netlist, vdd, timing, args.channel)
         result = measure_sample(simulator, design_gain)
     except (OffsetError, subprocess.TimeoutExpired) as error:

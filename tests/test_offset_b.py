@@ -60,7 +60,8 @@ class Schedule(unittest.TestCase):
         sense4 = next(line for line in text.splitlines() if line.startswith("Vsense4 "))
         sense2 = next(line for line in text.splitlines() if line.startswith("Vsense2 "))
         start = (offset_b.slot_start_ps(0, 4, timing) + 85.0) % offset_b.FRAME_PS
-        self.assertIn(f"'({start:.1f} + skew_ps - edge/2)*1p'", sense4)
+        # 30 ps edges: the ramp starts 15 ps before the 50% instant, and the phase is high two slots
+        self.assertIn(f"'({start - 15.0:.1f} + skew_ps)*1p' 30.0p 30.0p 1220.0p 2500.0p", sense4)
         self.assertNotIn("skew_ps", sense2)
 
     def test_fckq_rises_after_the_slot_1_mckd_fall(self):
@@ -114,17 +115,35 @@ class Inputs(unittest.TestCase):
             offset_b.parse_measures("ca_end = failed\ncb_end = 0.5\n", ("ca_end", "cb_end"))
 
     def test_edges_file(self):
+        header = ("corner,mckd_rise_ps,mckd_fall_ps,sense1_rise_ps,psi1_rise_ps,psi1_fall_ps,fck_rise_ps,"
+                  "fck_fall_ps,fckq_rise_ps,fckq_fall_ps,fck_rise_1090_ps\n")
+        # mck at 0: mckd 200 ps later, sense 70 ps after mckd, fck 45 ps after the slot 4 mckd fall
+        row = "ss_hot,200,505,270,-735,610,-75,1175,550,1800,42\n"
         with tempfile.TemporaryDirectory() as directory:
             path = os.path.join(directory, "edges.csv")
             with open(path, "w") as handle:
-                handle.write("corner,latency_ps,fck_after_mckd_ps\ntt,72.5,41\nss_hot,118,55\n")
+                handle.write("# generated for a test\n" + header + row)
             timing = offset_b.read_edges(path, "ss_hot")
-            self.assertEqual((timing.latency_ps, timing.fck_after_mckd_ps), (118.0, 55.0))
-            self.assertAlmostEqual(timing.fck_to_slot1_ps, 312.5 - 55.0)
+            self.assertAlmostEqual(timing.latency_ps, 70.0)
+            self.assertAlmostEqual(timing.edges["mckd_fall"], 305.0)
+            self.assertAlmostEqual(timing.edges["fck_rise"], -275.0)
+            self.assertAlmostEqual(timing.fck_after_mckd_ps, 45.0)
+            self.assertAlmostEqual(timing.edges["fckq_rise"], 350.0)
+            self.assertAlmostEqual(timing.slews["fck_rise"], 42.0)
+            self.assertAlmostEqual(timing.fck_to_slot1_ps, 275.0)
+            # the same instants a frame later give the same timing
+            later = ",".join(["ss_hot"] + [str(float(field) + 2500.0) for field in row.strip().split(",")[1:10]] + ["42"])
+            with open(path, "w") as handle:
+                handle.write(header + later + "\n")
+            self.assertAlmostEqual(offset_b.read_edges(path, "ss_hot").edges["fck_rise"], -275.0)
             with self.assertRaises(offset_b.OffsetError):
                 offset_b.read_edges(path, "ff_cold")
             with open(path, "w") as handle:
-                handle.write("corner,latency_ps\ntt,abc\n")
+                handle.write(header + "tt,0,312,abc,-837,412,-272,977,352,1602,30\n")
+            with self.assertRaises(offset_b.OffsetError):
+                offset_b.read_edges(path, "tt")
+            with open(path, "w") as handle:
+                handle.write("corner,mckd_rise_ps\ntt,0\n")
             with self.assertRaises(offset_b.OffsetError):
                 offset_b.read_edges(path, "tt")
             with self.assertRaises(offset_b.OffsetError):

@@ -17,9 +17,9 @@ XMN3 n2 psi vss vss sg13_lv_nmos w=12u l=0.13u ng=1
 * true copy by an inverter, complement by a pass gate held on
 * The pass gate stands in for a second inverter, so that both copies reach the
 * cascode drivers in the second stage and the chain stays at three stages.
-XMP4 qt qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-XMN4 qt qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xpc qb qc vdd vss vdd vss det_tg wn=3u wp=6u
+XMP4 qt qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
+XMN4 qt qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xpc qb qc vdd vss vdd vss det_tg wn=4u wp=8u
 XWt qt vss cparasitic c=4f
 XWc qc vss cparasitic c=4f
 .ends chop_pulse_gate

@@ -11,10 +11,10 @@ XMpa x gap ps vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XMpb y gbp ps vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XMpd dump gdp ps vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
-* sink, matched in charge to the source at tt
-* At 31.6 um the source pulses carried about 7 % more charge than the sink's,
-* and the common mode of Cs_a and Cs_b rose by 40 mV over a window.
-XMns ns nbias vss vss sg13_lv_nmos w=33.8u l=1u ng=8
+* sink, 1.25 % under the ratio of 8 to the reference
+* The source and sink currents meet in the dump node, and their difference
+* flows into the vcm divider, so the ratio is held near 8 to keep vcm in place.
+XMns ns nbias vss vss sg13_lv_nmos w=31.6u l=1u ng=8
 XMna x gan ns vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMnb y gbn ns vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMnd dump gdn ns vss sg13_lv_nmos w=3u l=0.13u ng=1

@@ -20,19 +20,20 @@ XMNd3 gdp qcb sd2 vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMNd4 sd2 qca vcp vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * sink side, high level vcn turns a cascode on
-* A pulse on gate a sinks from y, one on gate b from x.
-XMPe gbn qca vcn vcn sg13_lv_pmos w=3u l=0.13u ng=1
-XMNe gbn qca vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMPf gan qcb vcn vcn sg13_lv_pmos w=3u l=0.13u ng=1
-XMNf gan qcb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+* A pulse on gate a sinks from y, one on gate b from x. The pmos pulls up
+* from vcn with little overdrive, so it is wider than the source side's.
+XMPe gbn qca vcn vcn sg13_lv_pmos w=8u l=0.13u ng=1
+XMNe gbn qca vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMPf gan qcb vcn vcn sg13_lv_pmos w=8u l=0.13u ng=1
+XMNf gan qcb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * sink dump, a NOR with the same split
-XMPg1 sg1 qta vcn vcn sg13_lv_pmos w=3u l=0.13u ng=1
-XMPg2 gdn qtb sg1 vcn sg13_lv_pmos w=3u l=0.13u ng=1
-XMPg3 sg2 qtb vcn vcn sg13_lv_pmos w=3u l=0.13u ng=1
-XMPg4 gdn qta sg2 vcn sg13_lv_pmos w=3u l=0.13u ng=1
-XMNg1 gdn qta vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMNg2 gdn qtb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMPg1 sg1 qta vcn vcn sg13_lv_pmos w=8u l=0.13u ng=1
+XMPg2 gdn qtb sg1 vcn sg13_lv_pmos w=8u l=0.13u ng=1
+XMPg3 sg2 qtb vcn vcn sg13_lv_pmos w=8u l=0.13u ng=1
+XMPg4 gdn qta sg2 vcn sg13_lv_pmos w=8u l=0.13u ng=1
+XMNg1 gdn qta vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMNg2 gdn qtb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * gate wiring
 XWap gap vss cparasitic c=3f
