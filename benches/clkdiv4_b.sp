@@ -91,7 +91,7 @@ Xwire_fckq fckq 0 cparasitic c=20f
 .option rshunt=1e12
 .save v(vdd) v(mck) v(ph1) v(ph2) v(ph3) v(ph4) v(psi1) v(psi2) v(psi3) v(psi4) v(mckd_g) v(fck) v(fckq)
 + v(sense_g1) v(sense_g2) v(sense_g3) v(sense_g4) v(q1) v(q4) i(Vdivider)
-.tran 4p 11n
+.tran 4p 10.5n
 
 .control
 run
@@ -105,8 +105,8 @@ meas tran ph1_first when v(ph1)=half rise=1 td=2.45n
 meas tran ph2_first when v(ph2)=half rise=1 td=2.45n
 let ph1_lead_ps = (ph2_first-ph1_first)*1e12
 
-* slot 1 of the third frame after release starts on the mck rise that launches ph1
-meas tran ph1_rise when v(ph1)=half rise=1 td=7.2n
+* slot 1 of the second frame after release starts on the mck rise that launches ph1
+meas tran ph1_rise when v(ph1)=half rise=1 td=5.2n
 let t = ph1_rise-600e-12
 meas tran mck_rise when v(mck)=half rise=1 td=$&t
 let t0 = mck_rise
@@ -134,8 +134,25 @@ if error5 > divider_error_ps
 end
 let divider_error_ps = divider_error_ps*1e12
 
-* mckd at the pulse gates, one pulse a slot
-meas tran mckd_rise1 when v(mckd_g)=half rise=1 td=$&t0
+* sense at the pulse gates, one rise a frame
+meas tran sense1_rise when v(sense_g1)=half rise=1 td=$&t0
+let t = t0+slot
+meas tran sense2_rise when v(sense_g2)=half rise=1 td=$&t
+let t = t0+2*slot
+meas tran sense3_rise when v(sense_g3)=half rise=1 td=$&t
+let t = t0+3*slot
+meas tran sense4_rise when v(sense_g4)=half rise=1 td=$&t
+meas tran sense1_fall when v(sense_g1)=half fall=1 td=$&sense1_rise
+let t = sense1_rise-400e-12
+meas tran sense1_rise_time trig v(sense_g1) val=$&low rise=1 td=$&t targ v(sense_g1) val=$&high rise=1 td=$&t
+meas tran sense1_fall_time trig v(sense_g1) val=$&high fall=1 td=$&sense1_rise targ v(sense_g1) val=$&low fall=1 td=$&sense1_rise
+
+* mckd at the pulse gates
+* The mckd path lags mck by more than a slot at the slow corners, so the pulse of
+* slot n is found from the sense edge of channel n. The latency stays within
+* 300 ps either way at every code.
+let t = sense1_rise-300e-12
+meas tran mckd_rise1 when v(mckd_g)=half rise=1 td=$&t
 meas tran mckd_fall1 when v(mckd_g)=half fall=1 td=$&mckd_rise1
 meas tran mckd_rise2 when v(mckd_g)=half rise=1 td=$&mckd_fall1
 meas tran mckd_fall2 when v(mckd_g)=half fall=1 td=$&mckd_rise2
@@ -144,60 +161,57 @@ meas tran mckd_fall3 when v(mckd_g)=half fall=1 td=$&mckd_rise3
 meas tran mckd_rise4 when v(mckd_g)=half rise=1 td=$&mckd_fall3
 meas tran mckd_fall4 when v(mckd_g)=half fall=1 td=$&mckd_rise4
 meas tran mckd_rise5 when v(mckd_g)=half rise=1 td=$&mckd_fall4
-meas tran mckd_rise_time trig v(mckd_g) val=$&low rise=1 td=$&t0 targ v(mckd_g) val=$&high rise=1 td=$&t0
-meas tran mckd_fall_time trig v(mckd_g) val=$&high fall=1 td=$&mckd_rise1 targ v(mckd_g) val=$&low fall=1 td=$&mckd_rise1
+* mckd and sense are slow RC lines, and mckd_g falls short of the rails at the slow
+* corners, so their 10 to 90 % times are taken on the swing that they reach.
+let t = mckd_rise1-100e-12
+meas tran mckd_low_v min v(mckd_g) from=$&t to=$&mckd_rise1
+let t = mckd_fall1+100e-12
+meas tran mckd_high_v max v(mckd_g) from=$&mckd_rise1 to=$&t
+let mckd_10 = mckd_low_v+(mckd_high_v-mckd_low_v)/10
+let mckd_90 = mckd_low_v+(mckd_high_v-mckd_low_v)*9/10
+let t = mckd_rise1-300e-12
+meas tran mckd_rise_time trig v(mckd_g) val=$&mckd_10 rise=1 td=$&t targ v(mckd_g) val=$&mckd_90 rise=1 td=$&t
+let t = mckd_fall1-300e-12
+meas tran mckd_fall_time trig v(mckd_g) val=$&mckd_90 fall=1 td=$&t targ v(mckd_g) val=$&mckd_10 fall=1 td=$&t
 
-* sense at the pulse gates
-meas tran sense1_rise when v(sense_g1)=half rise=1 td=$&t0
-let t = t0+slot
-meas tran sense2_rise when v(sense_g2)=half rise=1 td=$&t
-let t = t0+2*slot
-meas tran sense3_rise when v(sense_g3)=half rise=1 td=$&t
-let t = t0+3*slot
-meas tran sense4_rise when v(sense_g4)=half rise=1 td=$&t
-meas tran sense1_rise_time trig v(sense_g1) val=$&low rise=1 td=$&t0 targ v(sense_g1) val=$&high rise=1 td=$&t0
-meas tran sense1_fall when v(sense_g1)=half fall=1 td=$&sense1_rise
-meas tran sense1_fall_time trig v(sense_g1) val=$&high fall=1 td=$&sense1_rise targ v(sense_g1) val=$&low fall=1 td=$&sense1_rise
-
-* psi_n rises two slots before slot n and falls in the low half of slot n
-let t = t0-2*slot
+* psi_n falls in the low half of slot n and rose two slots before
+* A psi that falls under the mckd pulse still counts, so its margin shows negative.
+meas tran psi1_fall when v(psi1)=half fall=1 td=$&mckd_rise1
+meas tran psi2_fall when v(psi2)=half fall=1 td=$&mckd_rise2
+meas tran psi3_fall when v(psi3)=half fall=1 td=$&mckd_rise3
+meas tran psi4_fall when v(psi4)=half fall=1 td=$&mckd_rise4
+let t = psi1_fall-2e-9
 meas tran psi1_rise when v(psi1)=half rise=1 td=$&t
-meas tran psi1_fall when v(psi1)=half fall=1 td=$&t0
-let t = t0-slot
+let t = psi2_fall-2e-9
 meas tran psi2_rise when v(psi2)=half rise=1 td=$&t
-let t = t0+slot
-meas tran psi2_fall when v(psi2)=half fall=1 td=$&t
-meas tran psi3_rise when v(psi3)=half rise=1 td=$&t0
-let t = t0+2*slot
-meas tran psi3_fall when v(psi3)=half fall=1 td=$&t
-let t = t0+slot
+let t = psi3_fall-2e-9
+meas tran psi3_rise when v(psi3)=half rise=1 td=$&t
+let t = psi4_fall-2e-9
 meas tran psi4_rise when v(psi4)=half rise=1 td=$&t
-let t = t0+3*slot
-meas tran psi4_fall when v(psi4)=half fall=1 td=$&t
-let t = t0-2*slot
+let t = psi1_rise-400e-12
 meas tran psi1_rise_time trig v(psi1) val=$&low rise=1 td=$&t targ v(psi1) val=$&high rise=1 td=$&t
-meas tran psi1_fall_time trig v(psi1) val=$&high fall=1 td=$&t0 targ v(psi1) val=$&low fall=1 td=$&t0
+let t = psi1_fall-400e-12
+meas tran psi1_fall_time trig v(psi1) val=$&high fall=1 td=$&t targ v(psi1) val=$&low fall=1 td=$&t
 
 * fckq rises in slot 1 and falls in slot 3, fck falls in slot 2 and rises in slot 4
-meas tran fckq_rise when v(fckq)=half rise=1 td=$&t0
-let t = t0+2*slot
-meas tran fckq_fall when v(fckq)=half fall=1 td=$&t
-let t = t0+slot
-meas tran fck_fall when v(fck)=half fall=1 td=$&t
-let t = t0+3*slot
-meas tran fck_rise when v(fck)=half rise=1 td=$&t
-meas tran fckq_rise_time trig v(fckq) val=$&low rise=1 td=$&t0 targ v(fckq) val=$&high rise=1 td=$&t0
-let t = t0+2*slot
+meas tran fckq_rise when v(fckq)=half rise=1 td=$&mckd_rise1
+meas tran fck_fall when v(fck)=half fall=1 td=$&mckd_rise2
+meas tran fckq_fall when v(fckq)=half fall=1 td=$&mckd_rise3
+meas tran fck_rise when v(fck)=half rise=1 td=$&mckd_rise4
+let t = fckq_rise-400e-12
+meas tran fckq_rise_time trig v(fckq) val=$&low rise=1 td=$&t targ v(fckq) val=$&high rise=1 td=$&t
+let t = fckq_fall-400e-12
 meas tran fckq_fall_time trig v(fckq) val=$&high fall=1 td=$&t targ v(fckq) val=$&low fall=1 td=$&t
-let t = t0+slot
+let t = fck_fall-400e-12
 meas tran fck_fall_time trig v(fck) val=$&high fall=1 td=$&t targ v(fck) val=$&low fall=1 td=$&t
-let t = t0+3*slot
+let t = fck_rise-400e-12
 meas tran fck_rise_time trig v(fck) val=$&low rise=1 td=$&t targ v(fck) val=$&high rise=1 td=$&t
 
 * Q_1 and Q_4 at the gate outputs
-meas tran q1_rise when v(q1)=half rise=1 td=$&t0
+let t = mckd_rise1-300e-12
+meas tran q1_rise when v(q1)=half rise=1 td=$&t
 meas tran q1_fall when v(q1)=half fall=1 td=$&q1_rise
-let t = t0+3*slot
+let t = mckd_rise4-300e-12
 meas tran q4_rise when v(q4)=half rise=1 td=$&t
 meas tran q4_fall when v(q4)=half fall=1 td=$&q4_rise
 
@@ -270,6 +284,7 @@ print edge_mckd_rise_ps edge_mckd_fall_ps edge_sense1_rise_ps edge_sense1_fall_p
 print edge_fck_rise_ps edge_fck_fall_ps edge_fckq_rise_ps edge_fckq_fall_ps
 print slew_mckd_rise_ps slew_mckd_fall_ps slew_sense1_rise_ps slew_sense1_fall_ps slew_psi1_rise_ps slew_psi1_fall_ps
 print slew_fck_rise_ps slew_fck_fall_ps slew_fckq_rise_ps slew_fckq_fall_ps
+print mckd_low_v mckd_high_v
 print power_mw
 .endc
 

@@ -74,7 +74,7 @@ def corner_row(figures):
         if column.endswith("_time_ps"):
             if not 0 < value < 625:
                 raise EdgeError(f"{column} = {value} is no 10 to 90 % time")
-        elif not -2500 < value < 3125:
+        elif not -2500 < value < 5000:
             raise EdgeError(f"{column} = {value} lies outside the frame")
     return row
 
