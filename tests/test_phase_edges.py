@@ -14,7 +14,12 @@ def known_figures():
     # edges 10 ps apart from 100 ps, slews 20 ps and more
     figures = {}
     for index, (column, figure) in enumerate(phase_edges.COLUMNS):
-        figures[figure] = 20.0 + index if column.endswith("_time_ps") else 100.0 + 10 * index
+        if column.endswith("_v"):
+            figures[figure] = 0.5
+        elif column.endswith("_time_ps"):
+            figures[figure] = 20.0 + index
+        else:
+            figures[figure] = 100.0 + 10 * index
     return figures
 
 
@@ -45,6 +50,12 @@ class ReadTest(unittest.TestCase):
     def test_negative_slew_fails(self):
         figures = known_figures()
         figures["slew_psi1_rise_ps"] = -3.0
+        with self.assertRaises(phase_edges.EdgeError):
+            phase_edges.corner_row(figures)
+
+    def test_level_outside_supply_fails(self):
+        figures = known_figures()
+        figures["mckd_high_v"] = 12.0
         with self.assertRaises(phase_edges.EdgeError):
             phase_edges.corner_row(figures)
 
