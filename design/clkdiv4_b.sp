@@ -68,6 +68,21 @@ XMbn ph y vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 XMbp ph y vdd vdd sg13_lv_pmos w=3.6u l=0.2u ng=1
 .ends clkdiv4_b_retime
 
+* replica chain of a master output, with the mckd delay so that it follows the mckd
+* fall over the corners; out has the polarity of the master output behind the tap
+.subckt clkdiv4_b_chain tap out vdd vss lslow=0.13u
+Xdelay tap delayed vdd vss mckd_delay
+Xlate1 delayed late1 vdd vss clkdiv4_b_inv wn=1u wp=2u
+Xlate2 late1 late2 vdd vss clkdiv4_b_inv wn=1u wp=2u
+Xslow late2 out vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u l=lslow
+.ends clkdiv4_b_chain
+
+.subckt clkdiv4_b_psi rep psi vdd vss
+Xdelay1 rep delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xdelay2 delay1 delay2 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xpsi delay2 psi vdd vss clkdiv4_b_inv wn=0.5u wp=1u
+.ends clkdiv4_b_psi
+
 .subckt clkdiv4_b mck rstb ph1 ph2 ph3 ph4 psi1 psi2 psi3 psi4 mckd fck fckq vdd vss
 
 * clock gate
@@ -124,40 +139,43 @@ Xmckd_driver mckd_delayed mckd_route vdd vss phase_driver
 Xmckd_route mckd_route mckd vdd vss route_replica
 
 * master taps
-* tap_a and tap_b drive a replica chain each, and the other two carry an equal load,
-* so the master outputs stay equally loaded.
-Xtap_a ma_b tap_a vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xtap_a_b ma tap_a_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xtap_b mb_b tap_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xtap_b_b mb tap_b_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xtap_load_a tap_a_b tap_load_a vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xtap_load_b tap_b_b tap_load_b vdd vss clkdiv4_b_inv wn=1u wp=2u
+* Every master output drives two taps, so the four stay equally loaded.
+Xtap_ma ma tap_ma vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_ma_b ma_b tap_ma_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_mb mb tap_mb vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_mb_b mb_b tap_mb_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_fck ma tap_fck vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_fckq mb tap_fckq vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_idle_a ma_b tap_idle_a vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xtap_idle_b mb_b tap_idle_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
 
-* master replicas
-* Each carries a copy of the mckd delay, so psi, fck and fckq follow the mckd fall
-* over the corners.
-Xdelay_a tap_a ma_delayed vdd vss mckd_delay
-Xdelay_b tap_b mb_delayed vdd vss mckd_delay
-Xlate_a1 ma_delayed ma_late1 vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xlate_b1 mb_delayed mb_late1 vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xlate_a2 ma_late1 ma_late2 vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xlate_b2 mb_late1 mb_late2 vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xslow_a ma_late2 ma_rep_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u l=0.3u
-Xslow_b mb_late2 mb_rep_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u l=0.3u
+* psi replicas, one chain for each master output
+* Each psi falls on a rising master output through the same chain, so all four
+* falls see the same edges. With psi1 and psi4 taken from an inverted copy of the
+* psi2 and psi3 chains, their falls came about 100 ps later at ss_cold. Two small
+* inverters ahead of each psi buffer put the falls near the middle of the mckd low
+* time over the corners.
+Xchain_ma tap_ma rep_ma vdd vss clkdiv4_b_chain
+Xchain_ma_b tap_ma_b rep_ma_b vdd vss clkdiv4_b_chain
+Xchain_mb tap_mb rep_mb vdd vss clkdiv4_b_chain
+Xchain_mb_b tap_mb_b rep_mb_b vdd vss clkdiv4_b_chain
+Xpsi1 rep_mb psi1 vdd vss clkdiv4_b_psi
+Xpsi2 rep_ma_b psi2 vdd vss clkdiv4_b_psi
+Xpsi3 rep_mb_b psi3 vdd vss clkdiv4_b_psi
+Xpsi4 rep_ma psi4 vdd vss clkdiv4_b_psi
 
-* psi
-Xpsi2 ma_rep_b psi2 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xpsi3 mb_rep_b psi3 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xpsi4_in ma_rep_b ma_rep_buf vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xpsi1_in mb_rep_b mb_rep_buf vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xpsi4 ma_rep_buf psi4 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xpsi1 mb_rep_buf psi1 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-
-* fck and fckq, the mA and mB replicas behind equal buffers
-Xfck_delay1 ma_rep_b fck_delay1 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xfck_delay2 fck_delay1 fck_delay2 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xfck fck_delay2 fck vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xfckq_delay1 mb_rep_b fckq_delay1 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xfckq_delay2 fckq_delay1 fckq_delay2 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
-Xfckq fckq_delay2 fckq vdd vss clkdiv4_b_inv wn=1u wp=2u
+* fck and fckq, the mA and mB replicas
+* Their own chains end in a long stage and three small ones, so that fck rises at
+* least 40 ps after the closing mckd fall of slot 4 at ff_cold and still before the
+* next mckd rise at ss_cold, behind a buffer for nine flop inputs.
+Xchain_fck tap_fck rep_fck vdd vss clkdiv4_b_chain lslow=0.3u
+Xchain_fckq tap_fckq rep_fckq vdd vss clkdiv4_b_chain lslow=0.3u
+Xfck_delay1 rep_fck fck_delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xfck_delay2 fck_delay1 fck_delay2 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xfck_delay3 fck_delay2 fck_delay3 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
+Xfck fck_delay3 fck vdd vss clkdiv4_b_inv wn=1.5u wp=3u
+Xfckq_delay1 rep_fckq fckq_delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xfckq_delay2 fckq_delay1 fckq_delay2 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xfckq_delay3 fckq_delay2 fckq_delay3 vdd vss clkdiv4_b_inv wn=0.5u wp=1u
+Xfckq fckq_delay3 fckq vdd vss clkdiv4_b_inv wn=1.5u wp=3u
 .ends clkdiv4_b
