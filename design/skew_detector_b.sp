@@ -33,11 +33,11 @@ Xma mckd mckd_a vdd vss chop_mckd_pass
 Xmb mckd mckd_b vdd vss chop_mckd_pass
 
 * pulse gates, side by side, mckd on the same pin
-Xga mckd_a sense_a psi_a qta qca vdd vss chop_pulse_gate
-Xgb mckd_b sense_b psi_b qtb qcb vdd vss chop_pulse_gate
+Xga mckd_a sense_a psi_a qta qba vdd vss chop_pulse_gate
+Xgb mckd_b sense_b psi_b qtb qbb vdd vss chop_pulse_gate
 
 * cascode drivers, a pulse on gate a sources into x and sinks from y
-Xst qta qca qtb qcb gap gbp gdp gan gbn gdn vcp vcn vdd vss chop_steering
+Xst qta qba qtb qbb gap gbp gdp gan gbn gdn vcp vcn vdd vss chop_steering
 
 * pump, crossing, capacitors and comparator
 Xb ibias pd pdb nbias pbias vcp vcn vdd vss chop_bias

@@ -1,6 +1,6 @@
-* Pulse gate, q = mckd and sense and psi, in true and complement form
+* Pulse gate, q = mckd and sense and psi, in both polarities
 
-.subckt chop_pulse_gate mckd sense psi qt qc vdd vss
+.subckt chop_pulse_gate mckd sense psi qt qb vdd vss
 
 * NAND3, 12 um stack, so that a pulse of about 100 ps at the gate comes out whole
 * sense sits next to the output, so the opening edge finds the stack below it
@@ -14,12 +14,9 @@ XMN1 qb sense n1 vss sg13_lv_nmos w=12u l=0.13u ng=1
 XMN2 n1 mckd n2 vss sg13_lv_nmos w=12u l=0.13u ng=1
 XMN3 n2 psi vss vss sg13_lv_nmos w=12u l=0.13u ng=1
 
-* true copy by an inverter, complement by a pass gate held on
-* The pass gate stands in for a second inverter, so that both copies reach the
-* cascode drivers in the second stage and the chain stays at three stages.
-XMP4 qt qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-XMN4 qt qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xpc qb qc vdd vss vdd vss det_tg wn=4u wp=8u
+* true copy for the source side, which the cascode drivers invert once more
+XMP4 qt qb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XMN4 qt qb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XWt qt vss cparasitic c=4f
-XWc qc vss cparasitic c=4f
+XWb qb vss cparasitic c=2f
 .ends chop_pulse_gate
