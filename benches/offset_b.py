@@ -28,7 +28,11 @@ CONTROL_DELAY_PS = 150.0
 # skews of -9 to +9 ps (clkdiv4 testbench), and fck rises 40 ps after mckd falls.
 CORNER_LATENCY_PS = {"tt": 85.0, "ss_hot": 160.0, "ss_cold": 170.0, "ff_cold": 65.0}
 FCK_AFTER_MCKD_PS = 40.0
+# The phase path's table of edges by corner, when there is one; the variable
+# names another copy of it
 EDGES_FILE = os.environ.get("WAVEALIGN_PHASE_EDGES", "")
+if not EDGES_FILE and os.path.exists(os.path.join(ROOT, "benches", "phase_edges.csv")):
+    EDGES_FILE = os.path.join(ROOT, "benches", "phase_edges.csv")
 
 # engine frames of one decision, then the reset frame of the next one
 WINDOW = range(1, 10)
@@ -74,13 +78,15 @@ class Timing:
     from mckd rising in slot 1 (sense is channel 1's, and the other channels follow a
     slot apart), and each signal's 10 to 90% rise and fall times."""
 
-    def __init__(self, latency_ps, fck_after_mckd_ps=FCK_AFTER_MCKD_PS, source="default", edges=None, slews=None):
+    def __init__(self, latency_ps, fck_after_mckd_ps=FCK_AFTER_MCKD_PS, source="default", edges=None, slews=None,
+                 mckd_levels=None):
         if not 0.0 < fck_after_mckd_ps < SLOT_PS / 2:
             raise OffsetError(f"fck {fck_after_mckd_ps} ps after the mckd fall is not in mckd's low half")
         # psi_n rises 100 ps after mckd falls in slot n - 2 and falls 100 ps after the fall in slot n
         self.edges = {
             "mckd_fall": SLOT_PS / 2,
             "sense_rise": latency_ps,
+            "sense_fall": latency_ps + 2 * SLOT_PS,
             "psi_rise": SLOT_PS / 2 + 100.0 - 2 * SLOT_PS,
             "psi_fall": SLOT_PS / 2 + 100.0,
             "fck_rise": fck_after_mckd_ps - SLOT_PS / 2,
@@ -91,6 +97,8 @@ class Timing:
         self.edges.update(edges or {})
         self.slews = {f"{signal}_{edge}": EDGE_PS * 0.8 for signal in SIGNALS for edge in ("rise", "fall")}
         self.slews.update(slews or {})
+        # mckd's low and high levels in volts, None for the rails
+        self.mckd_levels = mckd_levels
         self.source = source
         self._check()
 
@@ -103,12 +111,13 @@ class Timing:
         if not -SLOT_PS < e["fck_rise"] < 0.0:
             raise OffsetError(f"fck rises {e['fck_rise']} ps from slot 1, outside slot 4")
         for name, (low, high) in (("fck_fall", (SLOT_PS, 2 * SLOT_PS)), ("fckq_rise", (0.0, SLOT_PS)),
+                                  ("sense_fall", (e["sense_rise"] + SLOT_PS, e["sense_rise"] + 3 * SLOT_PS)),
                                   ("fckq_fall", (2 * SLOT_PS, 3 * SLOT_PS)),
                                   ("psi_rise", (-2 * SLOT_PS, -SLOT_PS)), ("psi_fall", (0.0, SLOT_PS))):
             if not low < e[name] < high:
                 raise OffsetError(f"{name} at {e[name]} ps from slot 1 lies outside {low} to {high} ps")
         for name, slew in self.slews.items():
-            if not 0.0 < slew < 200.0:
+            if not 0.0 < slew < 600.0:
                 raise OffsetError(f"10 to 90% time of {name} is {slew} ps")
 
     @property
@@ -124,13 +133,15 @@ class Timing:
         return -self.edges["fck_rise"]
 
     def describe(self):
-        return (f"latency {self.latency_ps:.1f} ps, mckd high {self.edges['mckd_fall']:.1f} ps, "
-                f"fck {self.fck_after_mckd_ps:.1f} ps after mckd falls, from {self.source}")
+        levels = "" if self.mckd_levels is None else f" from {self.mckd_levels[0]} to {self.mckd_levels[1]} V"
+        return (f"latency {self.latency_ps:.1f} ps, mckd high {self.edges['mckd_fall']:.1f} ps{levels}, "
+                f"fck {self.fck_after_mckd_ps:.1f} ps after mckd falls, slews {self.slews}, from {self.source}")
 
 
 # columns of the phase path's table, each a 50% instant in ps from mck rising in slot 1
 EDGE_COLUMNS = {
     "mckd_rise": "mckd_rise_ps", "mckd_fall": "mckd_fall_ps", "sense_rise": "sense1_rise_ps",
+    "sense_fall": "sense1_fall_ps",
     "psi_rise": "psi1_rise_ps", "psi_fall": "psi1_fall_ps", "fck_rise": "fck_rise_ps",
     "fck_fall": "fck_fall_ps", "fckq_rise": "fckq_rise_ps", "fckq_fall": "fckq_fall_ps",
 }
@@ -151,6 +162,7 @@ def timing_from_row(row, source):
     edges = {
         "mckd_fall": wrap(relative["mckd_fall"], 0.0),
         "sense_rise": wrap(relative["sense_rise"], -SLOT_PS),
+        "sense_fall": wrap(relative["sense_fall"], wrap(relative["sense_rise"], -SLOT_PS) + SLOT_PS),
         "psi_rise": wrap(relative["psi_rise"], -2 * SLOT_PS),
         "psi_fall": wrap(relative["psi_fall"], 0.0),
         "fck_rise": wrap(relative["fck_rise"], -SLOT_PS),
@@ -162,13 +174,21 @@ def timing_from_row(row, source):
     for signal in SIGNALS:
         for edge in ("rise", "fall"):
             name = "sense1" if signal == "sense" else "psi1" if signal == "psi" else signal
-            column = f"{name}_{edge}_1090_ps"
-            if column in row and row[column] not in (None, ""):
+            column = f"{name}_{edge}_time_ps"
+            if row.get(column) not in (None, ""):
                 try:
                     slews[f"{signal}_{edge}"] = float(row[column])
                 except ValueError:
                     raise OffsetError(f"{source}: {column} reads {row[column]!r}") from None
-    return Timing(edges["sense_rise"], source=source, edges=edges, slews=slews)
+    levels = None
+    if row.get("mckd_low_v") not in (None, "") and row.get("mckd_high_v") not in (None, ""):
+        try:
+            levels = (float(row["mckd_low_v"]), float(row["mckd_high_v"]))
+        except ValueError:
+            raise OffsetError(f"{source}: mckd's levels read {row['mckd_low_v']!r} and {row['mckd_high_v']!r}") from None
+        if not levels[0] < levels[1]:
+            raise OffsetError(f"{source}: mckd's low level {levels[0]} V is not below its high level {levels[1]} V")
+    return Timing(edges["sense_rise"], source=source, edges=edges, slews=slews, mckd_levels=levels)
 
 
 def read_edges(path, corner):
@@ -237,15 +257,18 @@ def control_sources(last_frame, channel):
     return "\n".join(lines)
 
 
-def pulse_source(name, rise_ps, fall_ps, rise_slew_ps, fall_slew_ps, period_ps, extra=""):
+def pulse_source(name, rise_ps, fall_ps, rise_slew_ps, fall_slew_ps, period_ps, extra="", levels=None):
     """A PULSE source whose 50% instants are rise_ps (plus extra, a parameter expression)
     and fall_ps, with 10 to 90% times as given."""
     rise_full, fall_full = rise_slew_ps / 0.8, fall_slew_ps / 0.8
     start = rise_ps % period_ps
+    if start < rise_full / 2:
+        start += period_ps
     width = (fall_ps - rise_ps) % period_ps - rise_full / 2 - fall_full / 2
     if width <= 0:
         raise OffsetError(f"{name} is high for less than its edges")
-    return (f"V{name} {name}_s 0 PULSE(0 {{vdd}} '({start - rise_full / 2:.1f}{extra})*1p' {rise_full:.1f}p "
+    low, high = ("0", "{vdd}") if levels is None else (f"{levels[0]:.4f}", f"{levels[1]:.4f}")
+    return (f"V{name} {name}_s 0 PULSE({low} {high} '({start - rise_full / 2:.1f}{extra})*1p' {rise_full:.1f}p "
             f"{fall_full:.1f}p {width:.1f}p {period_ps:.1f}p)")
 
 
@@ -254,7 +277,8 @@ def clock_sources(timing):
     slot1 = slot_start_ps(0, 1, timing)
     e, s = timing.edges, timing.slews
     return "\n".join([
-        pulse_source("mck", slot1, slot1 + e["mckd_fall"], s["mckd_rise"], s["mckd_fall"], SLOT_PS),
+        pulse_source("mck", slot1, slot1 + e["mckd_fall"], s["mckd_rise"], s["mckd_fall"], SLOT_PS,
+                     levels=timing.mckd_levels),
         pulse_source("fck", slot1 + e["fck_rise"], slot1 + e["fck_fall"], s["fck_rise"], s["fck_fall"], FRAME_PS),
         pulse_source("fckq", slot1 + e["fckq_rise"], slot1 + e["fckq_fall"], s["fckq_rise"], s["fckq_fall"], FRAME_PS),
     ])
@@ -268,8 +292,7 @@ def phase_sources(timing, channel):
     for n in range(1, 5):
         shift = slot1 + (n - 1) * SLOT_PS
         skew = " + skew_ps" if n == channel else ""
-        # sense is high for two slots, as the phase is
-        lines.append(pulse_source(f"sense{n}", shift + e["sense_rise"], shift + e["sense_rise"] + 2 * SLOT_PS,
+        lines.append(pulse_source(f"sense{n}", shift + e["sense_rise"], shift + e["sense_fall"],
                                   s["sense_rise"], s["sense_fall"], FRAME_PS, skew))
         lines.append(f"Rsense{n} sense{n}_s sense{n} {{rphase}}")
         lines.append(pulse_source(f"psi{n}", shift + e["psi_rise"], shift + e["psi_fall"],

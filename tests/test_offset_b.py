@@ -115,10 +115,10 @@ class Inputs(unittest.TestCase):
             offset_b.parse_measures("ca_end = failed\ncb_end = 0.5\n", ("ca_end", "cb_end"))
 
     def test_edges_file(self):
-        header = ("corner,mckd_rise_ps,mckd_fall_ps,sense1_rise_ps,psi1_rise_ps,psi1_fall_ps,fck_rise_ps,"
-                  "fck_fall_ps,fckq_rise_ps,fckq_fall_ps,fck_rise_1090_ps\n")
+        header = ("corner,mckd_rise_ps,mckd_fall_ps,sense1_rise_ps,sense1_fall_ps,psi1_rise_ps,psi1_fall_ps,fck_rise_ps,"
+                  "fck_fall_ps,fckq_rise_ps,fckq_fall_ps,fck_rise_time_ps,mckd_low_v,mckd_high_v\n")
         # mck at 0: mckd 200 ps later, sense 70 ps after mckd, fck 45 ps after the slot 4 mckd fall
-        row = "ss_hot,200,505,270,-735,610,-75,1175,550,1800,42\n"
+        row = "ss_hot,200,505,270,1650,-735,610,-75,1175,550,1800,42,0.24,0.87\n"
         with tempfile.TemporaryDirectory() as directory:
             path = os.path.join(directory, "edges.csv")
             with open(path, "w") as handle:
@@ -131,15 +131,18 @@ class Inputs(unittest.TestCase):
             self.assertAlmostEqual(timing.edges["fckq_rise"], 350.0)
             self.assertAlmostEqual(timing.slews["fck_rise"], 42.0)
             self.assertAlmostEqual(timing.fck_to_slot1_ps, 275.0)
+            self.assertAlmostEqual(timing.edges["sense_fall"], 1450.0)
+            self.assertEqual(timing.mckd_levels, (0.24, 0.87))
             # the same instants a frame later give the same timing
-            later = ",".join(["ss_hot"] + [str(float(field) + 2500.0) for field in row.strip().split(",")[1:10]] + ["42"])
+            later = ",".join(["ss_hot"] + [str(float(field) + 2500.0) for field in row.strip().split(",")[1:11]]
+                             + ["42", "0.24", "0.87"])
             with open(path, "w") as handle:
                 handle.write(header + later + "\n")
             self.assertAlmostEqual(offset_b.read_edges(path, "ss_hot").edges["fck_rise"], -275.0)
             with self.assertRaises(offset_b.OffsetError):
                 offset_b.read_edges(path, "ff_cold")
             with open(path, "w") as handle:
-                handle.write(header + "tt,0,312,abc,-837,412,-272,977,352,1602,30\n")
+                handle.write(header + "tt,0,312,abc,1335,-837,412,-272,977,352,1602,30,0,1.2\n")
             with self.assertRaises(offset_b.OffsetError):
                 offset_b.read_edges(path, "tt")
             with open(path, "w") as handle:
