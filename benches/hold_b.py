@@ -286,8 +286,11 @@ def main(argv=None):
             text = handle.read()
         if result.returncode != 0:
             raise HoldError(f"ngspice exited with {result.returncode}, see {log}")
+        # a measure that finds no crossing is reported as an error line, and the
+        # margins decide whether it was needed
+        other = "\n".join(line for line in text.splitlines() if not line.startswith("Error: measure"))
         for fatal in ("Timestep too small", "simulation aborted", "doAnalyses: ", "Error:"):
-            if fatal in text:
+            if fatal in other:
                 raise HoldError(f"ngspice reported '{fatal.strip()}', see {log}")
         values = ob.parse_measures(text, required_names(args.channel, timing))
         values.update({name: value for name, value in parse_all(text).items() if name not in values})
