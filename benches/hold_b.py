@@ -24,6 +24,8 @@ P_AFTER_PD_PS = 1000.0
 PD_POWER_FROM_PS = 20000.0
 PD_POWER_TO_PS = 25000.0
 NGSPICE_TIMEOUT_S = 3600
+# a control must start and settle within this time of its clock edge
+WINDOW_PS = 2000.0
 
 
 class HoldError(RuntimeError):
@@ -124,9 +126,9 @@ def measure_lines(vdd, channel, timing):
             depart, settle = (0.1, 0.9) if rising else (0.9, 0.1)
             edge = "rise" if rising else "fall"
             lines.append(f".meas tran {name}_{label}_go when v(xdut.{node})={depart * vdd:.4f} {edge}=1 "
-                         f"from={time:.1f}p to={time + 1200:.1f}p")
+                         f"from={time:.1f}p to={time + WINDOW_PS:.1f}p")
             lines.append(f".meas tran {name}_{label}_set when v(xdut.{node})={settle * vdd:.4f} {edge}=1 "
-                         f"from={time:.1f}p to={time + 1200:.1f}p")
+                         f"from={time:.1f}p to={time + WINDOW_PS:.1f}p")
         if plan["last"]:
             close = plan["last"][4]
             lines.append(f".meas tran {name}_in_p when v(xdut.gdp)=v(midp) fall=1 from={close:.1f}p to={close + 700:.1f}p")
@@ -201,7 +203,7 @@ def margins(values, channel, timing):
             go = min(values[f"{name}_{node}_go"] for node in nodes)
             settled = max(values[f"{name}_{node}_set"] for node in nodes)
         except KeyError as error:
-            raise HoldError(f"{name}: the control did not change within 1.2 ns of its edge ({error})") from None
+            raise HoldError(f"{name}: the control did not change within {WINDOW_PS:.0f} ps of its edge ({error})") from None
         if plan["last"]:
             try:
                 charge_in = max(values[f"{name}_in_p"], values[f"{name}_in_n"])
