@@ -78,7 +78,9 @@ Xslow late2 out vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u l=lslow
 .ends clkdiv4_b_chain
 
 .subckt clkdiv4_b_psi rep psi vdd vss
-Xdelay1 rep delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+* The long first stage adds delay that spreads less over the corners than small
+* gates do, which moves the falls later at ff_cold at little cost at ss_cold.
+Xdelay1 rep delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u l=0.3u
 Xdelay2 delay1 delay2 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
 Xpsi delay2 psi vdd vss clkdiv4_b_inv wn=0.5u wp=1u
 .ends clkdiv4_b_psi
@@ -152,9 +154,7 @@ Xtap_idle_b mb_b tap_idle_b vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
 * psi replicas, one chain for each master output
 * Each psi falls on a rising master output through the same chain, so all four
 * falls see the same edges. With psi1 and psi4 taken from an inverted copy of the
-* psi2 and psi3 chains, their falls came about 100 ps later at ss_cold. Two small
-* inverters ahead of each psi buffer put the falls near the middle of the mckd low
-* time over the corners.
+* psi2 and psi3 chains, their falls came about 100 ps later at ss_cold.
 Xchain_ma tap_ma rep_ma vdd vss clkdiv4_b_chain
 Xchain_ma_b tap_ma_b rep_ma_b vdd vss clkdiv4_b_chain
 Xchain_mb tap_mb rep_mb vdd vss clkdiv4_b_chain
