@@ -6,13 +6,13 @@ The first cut ended each replica chain in a 0.3/0.6 um inverter of 0.3 um length
 
 With that stage at 0.13 um, psi2 and psi3 moved earlier by 83 ps at ff_cold and by 118 ps at ss_cold. They then fell only 3.3 and -1.9 ps past their 40 ps at ff_cold, while psi1 and psi4 still missed at ss_cold by 1.5 and 2.8 ps. psi1 and psi4 fell on the opposite edge of the same chain, which came about 100 ps later than psi2 and psi3 at ss_cold.
 
-Each master output now has its own chain, so every psi falls on a rising master output through the same devices, and the four falls lie within 12 ps of each other at every corner. Two small inverters ahead of each psi buffer move the falls later, by about 10 ps at ff_cold and 60 ps at ss_cold. fck and fckq have their own chains, ending in a 0.3 um stage and three small inverters ahead of their buffers. The clkdiv4_b testbench gives these least margins, each against its 40 ps (schematic, commit 17afa99):
+Each master output now has its own chain, so every psi falls on a rising master output through the same devices, and the four falls lie within 14 ps of each other at every corner. Two small inverters ahead of each psi buffer, the first of them 0.3 um long, move the falls later. Small gates alone moved them by about 10 ps at ff_cold and 60 ps at ss_cold, which left 2.0 ps at ff_cold (commit 17afa99). The long first stage spreads less over the corners. fck and fckq have their own chains, ending in a 0.3 um stage and three small inverters ahead of their buffers. The clkdiv4_b testbench gives these least margins, each against its 40 ps (schematic, commit 338eb0b):
 
 | Corner | psi after the closing mckd fall, ps | psi before the next mckd rise, ps | fck after the mckd fall of slot 4, ps | fck before the next mckd rise, ps |
 |---|---|---|---|---|
-| tt | 32.5 | 212.8 | 56.3 | 192.3 |
-| ss_hot | 163.1 | 114.6 | 197.1 | 91.3 |
-| ss_cold | 187.8 | 79.7 | 198.4 | 73.3 |
-| ff_cold | 2.0 | 234.6 | 17.3 | 222.9 |
+| tt | 57.7 | 187.6 | 56.3 | 192.3 |
+| ss_hot | 201.3 | 76.9 | 198.1 | 91.9 |
+| ss_cold | 212.1 | 55.7 | 199.1 | 73.6 |
+| ff_cold | 18.5 | 218.0 | 17.3 | 222.9 |
 
-The small gates still slow down about five times as much as they gain at ff_cold, so ff_cold is left with little margin. A later fall at ff_cold needs a delay that spreads less over the corners than these gates do.
+fck is timed against the mckd fall at the pulse gate input. The pulse gate's output falls 80 to 140 ps later than that, because mckd arrives there with a slow edge, so fck rises 40 to 104 ps before Q_4 has ended at the gate output.
