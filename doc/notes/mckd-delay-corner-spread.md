@@ -14,3 +14,5 @@ mckd_delay is now two plain inverters, 1.2/2.4 um driving 1.6/3.2 um. Small gate
 | ff_cold | 53.3 | 73.5 | 0.93 to 1.15 | 32.3 |
 
 The margins are small, 3 ps at ss_hot and ff_cold. Any change in the channel's path (phase_driver, route, sense line or the select) moves them, so the dcde_b testbench must be rerun after such a change.
+
+The clkdiv4_b testbench, whose mckd comes from the divider's own replica retimer, gives L(16, 0) of 58.4 ps at tt, 73.2 ps at ss_hot, 69.2 ps at ss_cold and 48.1 ps at ff_cold (schematic, commit 338eb0b). ff_cold misses the window there by 1.9 ps, and ss_hot has 14 ps more room than in the dcde_b testbench. The dcde_b testbench feeds mckd_delay from a source buffer in place of the replica retimer, so the two testbenches disagree by 5 ps at ff_cold and 14 ps at ss_hot. That difference is still open, and until it is understood neither testbench alone can place mckd_delay.
