@@ -4,7 +4,7 @@ psi_n must fall at least 40 ps after the mckd fall that closes Q_n and at least 
 
 The first cut ended each replica chain in a 0.3/0.6 um inverter of 0.3 um length, as the earlier divider did, and took psi1 and psi4 from an inverted copy of the psi2 and psi3 chains. In the clkdiv4_b testbench (schematic, commit 874895b) psi fell too late at the slow corners, with margins before the next mckd rise down to -10.6 ps at ss_hot and -17.8 ps at ss_cold. The long-channel stage drove three inverters and slowed down more over the corners than the mckd path does.
 
-With that stage at 0.13 um, psi2 and psi3 moved earlier by 83 ps at ff_cold and by 118 ps at ss_cold. They then fell only 3.3 and -1.9 ps past their 40 ps at ff_cold, while psi1 and psi4 still missed at ss_cold by 1.5 and 2.8 ps. psi1 and psi4 fell on the opposite edge of the same chain, which came about 100 ps later than psi2 and psi3 at ss_cold.
+Shortening that stage alone moved psi2 and psi3 earlier but left psi1 and psi4 late at ss_cold, because they fell on the opposite edge of the same chain, about 100 ps later than psi2 and psi3 at that corner.
 
 Each master output now has its own chain, so every psi falls on a rising master output through the same devices, and the four falls lie within 14 ps of each other at every corner. Two small inverters ahead of each psi buffer, the first of them 0.3 um long, move the falls later. Small gates alone moved them by about 10 ps at ff_cold and 60 ps at ss_cold, which left 2.0 ps at ff_cold (commit 17afa99). The long first stage spreads less over the corners. fck and fckq have their own chains, ending in a 0.3 um stage and three small inverters ahead of their buffers. The clkdiv4_b testbench gives these least margins, each against its 40 ps (schematic, commit 338eb0b):
 

@@ -1,6 +1,6 @@
 # mckd_delay cannot copy the delay element
 
-The phase latency L(16, 0) must stay within 50 to 90 ps at every corner (Budgets in the architecture document). L is the channel's phase path less the mckd path, and the two differ by the delay element alone. In the dcde_b testbench the channel's path from the phase input to the switch gate at code 16 takes 247 ps at ff_cold, 361 ps at tt, 543 ps at ss_hot and 524 ps at ss_cold (schematic, commit e46bb0f). Without any mckd_delay L(16, 0) is about 87 ps at ff_cold and about 165 ps at the slow corners, so the slow corners need 75 to 115 ps more delay in the mckd path than ff_cold does, while ff_cold takes 37 ps at most. A delay that follows the delay element over the corners grows by the same factor as L, about 1.9, and cannot hold both ends inside a window whose ends differ by 1.8 times.
+The phase latency L(16, 0) must stay within 50 to 90 ps at every corner (Budgets in the architecture document). L is the channel's phase path less the mckd path, and the two differ by the delay element alone. In the dcde_b testbench the channel's path from the phase input to the switch gate at code 16 takes 247 ps at ff_cold, 361 ps at tt, 543 ps at ss_hot and 524 ps at ss_cold (schematic, commit e46bb0f). The path spreads by 2.2 times between ff_cold and ss_hot, and L, the part of it that the mckd path does not copy, spreads by about as much. A delay in the mckd path that follows the delay element over the corners takes the same share of L at every corner and leaves that spread, while the window allows 1.8 times between its ends. The mckd delay must therefore spread over the corners by more than L does.
 
 The first cut copied the delay element's bank driver, rhigh and output stage with four fixed bank units (commit 44269d0, dcde_b testbench). It gave L(16, 0) of 34.6 ps at tt and 22.2 ps at ff_cold, and at ss_hot mckd had no edge at the pulse gates, because the 0.6 um pull-down of the copied output stage could not follow MCK at 1.6 GHz. The delay element only sees one edge a frame, so its weak pull-down is harmless there.
 
