@@ -4,7 +4,7 @@ The phase latency L(16, 0) must stay within 50 to 90 ps at every corner (Budgets
 
 The first cut copied the delay element's bank driver, rhigh and output stage with four fixed bank units (commit 44269d0, dcde_b testbench). It gave L(16, 0) of 34.6 ps at tt and 22.2 ps at ff_cold, and at ss_hot mckd had no edge at the pulse gates, because the 0.6 um pull-down of the copied output stage could not follow MCK at 1.6 GHz. The delay element only sees one edge a frame, so its weak pull-down is harmless there.
 
-mckd_delay is now two plain inverters, 1.2/2.4 um driving 1.6/3.2 um. Small gates slow down by about 2.4 times from ff_cold to the slow corners, which places L inside the window. The dcde_b testbench gives (schematic, commit e46bb0f):
+mckd_delay is now two plain inverters, 1.2/2.4 um driving 1.6/3.2 um. Small gates slow down more from ff_cold to the slow corners than the delay element does, which places L inside the window. The dcde_b testbench gives (schematic, commit e46bb0f):
 
 | Corner | L(16, 0), ps | L(31, +9), ps | Step, ps | Range, ps |
 |---|---|---|---|---|
