@@ -15,4 +15,4 @@ Each master output now has its own chain, so every psi falls on a rising master 
 | ss_cold | 212.1 | 55.7 | 199.1 | 73.6 |
 | ff_cold | 18.5 | 218.0 | 17.3 | 222.9 |
 
-fck is timed against the mckd fall at the pulse gate input. The pulse gate's output falls 80 to 140 ps later than that, because mckd arrives there with a slow edge, so fck rises 40 to 104 ps before Q_4 has ended at the gate output.
+fck is timed against the mckd fall at the pulse gate input. The pulse gate's output falls 105 ps (ff_cold) to 251 ps (ss_hot) later than that, because mckd arrives there with a slow edge, so fck rises up to 64 ps (tt) before Q_4 has ended at the gate output.
