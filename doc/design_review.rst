@@ -4,9 +4,10 @@ Design review
 Findings R1 to R10 were found in the architecture before design work, by reading and by
 arithmetic, with no circuit simulation. A second reading of the architecture and the
 specification added S1 and S2, again with no simulation. F1 to F13 came from the first
-cut's own runs and from a reading of the revised architecture. Each finding below was worked
-into the design. The last column names the test or run that covers it, says where it is
-not met yet, or says plainly that its part is not built yet.
+cut's own runs and from a reading of the revised architecture. G1 to G13 came from the
+runs of the chopped cut and from one more reading of the revised timing plan. Each finding
+below was worked into the plan. The last column names the test or run that covers it, says
+where it is not met yet, or says plainly that its part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,126 @@ not met yet, or says plainly that its part is not built yet.
        code sequence. A channel without one gives no convergence figure.
      - test_trim_figures (a sequence that ends on the rail, and one that never moves, give
        no convergence figure); convergence at every corner
+   * - G1
+     - With every control retimed on fck rising, gate A's select moved from channel 1 to
+       channel 4 at the frame edge while sense_4 was still high in slot 1 beside channel
+       1's psi. The gate formed a 300 ps pulse and Cs_a - Cs_b moved by -330 mV at zero
+       skew (tt). Q_4's charge was still flowing when the crossing turned and the latch
+       strobed, so channel 4's decisions were wrong at every corner.
+     - critical
+     - Each gate has its own selects for channel 1 and channel n, which break and make on
+       edges at least a slot apart. The detector retimes each control with its own flop on
+       one of four edges in the low halves of a frame (fck and fckq, rising and falling).
+     - logic_b (the engine's level of every control in every frame, and the pulses each gate
+       takes, for channels 2, 3 and 4, RTL); the hold_b benches print each control's
+       margin to the nearest pulse (met at ff_cold for channels 2 and 4, failing at
+       ss_hot); offset_b4 decides like channels 2 and 3. The macro does not run this
+       detector yet (chop in signoff/pending)
+   * - G2
+     - With no delay in the mckd path, L(31, +9) reached 176 ps at ss_hot, and the select
+       added 45 ps, so the pulse at the NAND3 was about 90 ps wide. No pulse reached the
+       pump for latencies of 170 ps and more at the slow corners.
+     - critical
+     - mckd passes mckd_delay, sized for L(16, 0) of 50 to 90 ps at every corner, and a
+       pass gate held on that copies the select's. The pulse chain has at most three
+       stages.
+     - the dcde_b bench prints L at codes 0, 16 and 31 with route skews of -9, 0 and +9 ps
+       (L(16, 0) 53.3 to 87.0 ps, L(31, +9) 119.4 ps at ss_hot); not met in the
+       clkdiv4_b bench at ff_cold (48.1 ps), and mckd swings only 0.23 to 0.87 V at
+       ss_hot (latency_window, phase_budgets)
+   * - G3
+     - A 200 ps pulse moves a capacitor by about 118 mV while 1 ps of skew moves the pair
+       by about 0.6 mV. The charge of a pulse changed by 5 % over 120 mV of capacitor
+       level, and the pump's shared nodes kept 10 mV of a pulse for a slot, which put the
+       chopped cut's flip at +5 to +6 ps at tt and flattened the ff_cold response near
+       balance.
+     - major
+     - A budget on pump memory and level, counted in ps of pump current, and a smaller
+       source and sink. The offset bench prints the charge of a pulse at both ends of the
+       excursion and each frame's step of Cs_a - Cs_b.
+     - offset_b prints the charge of a pulse at both ends of the excursion and each frame's
+       step of Cs_a - Cs_b; not met, the level term is 2 to 6 % a pulse (chop)
+   * - G4
+     - The offset and hold benches put sense 150 ps after mckd and fck 212.5 ps before
+       slot 1 at every corner, while the divider gives 250 to 290 ps of latency at the
+       slow corners and fck only about 89 ps after the mckd fall at ss_hot.
+     - major
+     - The detector benches take sense, psi, mckd, fck and fckq from a table of the phase
+       path's edges at each corner, and the hold bench prints the charge that reached each
+       capacitor.
+     - offset_b and hold_b read the phase path's edge table at each corner; the first cut's
+       benches do not (bench_timing)
+   * - G5
+     - The chopped cut reached 5.8 to 6.3 mV/ps against a gain budget of 9 mV/ps, because
+       the crossings keep about 0.24 of the held difference, while what the gain buys is
+       the comparator's offset in ps.
+     - minor
+     - The budget holds the comparator's input-referred sigma over the gain, at most
+       0.14 ps at every corner.
+     - offset_b prints the gain; the comparator is not resized yet (detector_budgets,
+       detector_offset)
+   * - G6
+     - The chopped detector, the revised phase path and the runs behind four notes existed
+       only in commits that a clone of main did not contain.
+     - major
+     - A new cell lands with its bench as soon as the bench runs, before the macro switches
+       to it, and a note cites only runs that a clone of main can repeat.
+     - the revised cells landed with their benches before the macro moved to them; notes on
+       work beside the macro say that their runs cannot be repeated from main
+   * - G7
+     - vcp and vcn each hold about 40 pF of cap_cmim, about 0.055 mm^2 together, more than
+       every other device of the detector.
+     - minor
+     - Reduce the decoupling as far as bias_settle, the hold bench's window drift and
+       pd_power allow, and give the drawn area.
+     - not done: the chopped detector keeps the 40 pF of decoupling, and the detector is not
+       drawn (layout)
+   * - G8
+     - .ci/run took 1 h 38 min and 616 CPU minutes on 8 cores, and the trim at ff_cold
+       alone 96 minutes.
+     - major
+     - The budget stands. Simulated time, MOS count and a trim that converges in fewer
+       decisions are the levers.
+     - the README's CPU table and the landed CI time (cpu_budget)
+   * - G9
+     - Turned on at fckq rising in frame 3, the crossing settled 26 to 92 ps into slot 2
+       at ss_hot, while channel 2's first crossed pulse opens 27 to 67 ps into slot 2.
+     - critical
+     - The crossing turns on at the edge two slots before slot n of frame 3: fck rising
+       for channel 2, fckq rising for channel 3 and fck falling for channel 4.
+     - the cross retiming in chop_retime (fck rising, fckq rising or fck falling by
+       channel), checked by logic_b's model of the retiming and by the hold_b margins
+       (crossing on at least 561 ps before the next pulse at ff_cold); not run at
+       ss_hot, where hold_b fails
+   * - G10
+     - At 1.08 V the excursion holds the gain near 7 mV/ps, and the 8 by 1.5 um comparator
+       pair gives 1.59 mV, about 0.23 ps, so the magnitude of the mean plus 3 sigma comes to about 1.23 ps.
+     - major
+     - Comparator sigma at most about 0.9 mV (about 38 um^2 a device, or an open-loop
+       preamplifier), with the pump current raised for the larger input capacitance.
+     - not done: the comparator is the first cut's (detector_budgets, detector_offset)
+   * - G11
+     - With the mean at 0.3 ps and sigma at 0.25 ps, a 16-sample the magnitude of the mean plus 3 sigma fails
+       the 1.2 ps row at about one corner in six.
+     - major
+     - Mean at most 0.15 ps and sigma at most 0.23 ps (select 0.15, comparator 0.14, the
+       rest 0.09), with the pump memory budget halved to 0.05 ps.
+     - detector_offset; the offset_b flips without mismatch (+0.48 to +2.86 ps) miss the
+       0.15 ps mean (chop)
+   * - G12
+     - From empty decoupling the settle bench needed 716 frames at tt and was 402 mV away
+       after 40 frames, while the engine held 40 frames after pd fell and none after
+       reset.
+     - major
+     - The engine's hold after reset and the precharge of the decoupling are sized
+       together, and a cold-start row on the settle bench holds the bias within 1 mV at
+       the first window.
+     - trim_engine_b holds reset for a parameter of 40 frames after reset and after pd
+       falls, checked by logic_b; the precharge and the cold-start row are not built
+       (detector_budgets)
+   * - G13
+     - -9 ps at tt is -14.85 ps at ss_hot and needs 21.05 ps up from code 16 with the
+       static mismatch and the offset, past 15 steps of 1.30 ps.
+     - major
+     - make trim takes skews within 8 ps at tt.
+     - not built: make trim (production)

@@ -44,6 +44,40 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which `make test` prints.
 
+## Revised macro beside the current one
+
+The revised phase path and the chopped detector with per-gate selects are in `design/` as cells of their own, with their benches, while the macro above still runs the first cut. No row reads their benches yet, so `signoff run` does not run them. `signoff sim signoff/wavealign.toml BENCH --corner CORNER` runs each one. The macro moves to them once the whole trim meets its rows at every corner, and the old cells are then removed.
+
+| Cell or file | What it is | Bench |
+|---|---|---|
+| `clkdiv4_b` | the divider with static retimers and clocked keepers, mckd through mckd_delay, a phase_driver and route_replica, and one replica chain each for psi, fck and fckq | `clkdiv4_b`, `divider_match_b` |
+| `mckd_delay` | two plain inverters that place the phase latency L(16, 0) | `dcde_b`, `clkdiv4_b` |
+| `route_replica` | a copy of the route, gate driver and sense line in the mckd path | `clkdiv4_b` |
+| `dcde_b` | the delay element resized for matching | `dcde_b` |
+| `skew_detector_b` | the chopped detector: per-gate selects a1, an, b1 and bn onto two shared pulse gates, a three-stage chain to the cascodes, the output crossing and one retiming flop for each control edge; parts in `design/detector_b/` | `offset_b2`, `offset_b3`, `offset_b4`, `hold_b2`, `hold_b3`, `hold_b4` |
+| `trim_engine_b` | the engine's levels for the chopped detector on the shared `trim_sequencer` | `logic_b` |
+| `wavealign_b` | the top on these cells | `trim_b` |
+
+The detector benches take the edges of sense, psi, mckd, fck and fckq at each corner from `benches/phase_edges.csv`, which `scripts/phase_edges.py` writes from a run of the `clkdiv4_b` bench.
+
+First figures, every one from the schematic:
+
+| Figure | Budget | Result | Run |
+|---|---|---|---|
+| L(16, 0), mckd rise to sense at the pulse gate | 50 to 90 ps | 66.2 (tt), 87.0 (ss_hot), 84.1 (ss_cold), 53.3 ps (ff_cold); 58.4, 73.2, 69.2 and 48.1 ps in the `clkdiv4_b` bench, which misses at ff_cold | `dcde_b` on e46bb0f, `clkdiv4_b` on 338eb0b |
+| L(31, +9) at ss_hot | at most 130 ps | 119.4 ps | `dcde_b` on e46bb0f |
+| delay element step at ss_hot and ss_cold | 1.3 to 1.42 ps, monotonic | 1.32 to 1.36, 1.31 to 1.355 ps | `dcde_b` on e46bb0f |
+| delay element range at ff_cold | at least 24 ps | 32.3 ps | `dcde_b` on e46bb0f |
+| step ratio ss_hot / ff_cold | 1.38 to 1.8 | about 1.28, not met | `dcde_b` on e46bb0f |
+| psi, fck and fckq margins | each at least 40 ps | met at every corner, least 6.9 ps above its 40 ps (fckq at ff_cold) | `clkdiv4_b` on 338eb0b |
+| divider rail power, tt | 1.1 mW share | 1.6 mW, not met | `clkdiv4_b` on 338eb0b |
+| static channel mismatch, 3 sigma of 16 samples at tt | at most 3 ps | 11.4 ps, not met | `divider_match_b` on 7877b29 |
+| flip without mismatch, channels 2, 3, 4 | within ±0.15 ps | +1.31, +1.71, +1.88 ps (tt), +2.75, +2.72, +2.86 ps (ss_hot), with the earlier fixed latencies; +0.62 ps (tt, channel 2) and +0.48, +0.64, +0.84 ps (ff_cold) with the phase path's edges; no decision at ss_hot with them | `offset_b2` to `offset_b4` on a5da33d and 9152049 |
+| gain | comparator sigma over gain at most 0.14 ps | 3.4 to 7.0 mV/ps | as above |
+| pd_power, p_hold at ff_cold | 10 µW, 0.9 V | 2.5 µW, 1.3198 V for channels 2 and 4 | `hold_b2`, `hold_b4` on 9152049 and ecf1b25; ss_hot fails for channels 2, 3 and 4 |
+| engine sequence for channels 2, 3 and 4 | 0 failures, 0 unknown outputs | 0 and 0 over 210 decisions | `logic_b` on 6d4d1fa (RTL) |
+| whole macro trim at tt, channel 2 from −8 ps | residual at most 3 ps | code 26, +4.19 ps, not met; first dither at decision 12, 2.97 mW, latency 42 to 47 ps, 49.5 CPU minutes | `trim_b` on 69bc5be |
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification from the project's own benches. It is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the rows listed in `signoff/pending` are still open.
@@ -67,8 +101,8 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 | Folder | Contents |
 |---|---|
-| `design/` | one block a file as a hand-written SPICE subcircuit, with the detector's parts in `design/detector/` |
-| `rtl/` | `trim_engine.sv` |
+| `design/` | one block a file as a hand-written SPICE subcircuit, with the detector's parts in `design/detector/` and the chopped detector's in `design/detector_b/` |
+| `rtl/` | `trim_engine.sv` (the shared `trim_sequencer` and the engine of today's macro) and `trim_engine_b.sv` |
 | `benches/` | ngspice decks, the command benches and their measurement code, the engine testbench and its d_cosim wrapper, and `route.sp` (the routes to the sampling switches, part of the testbench) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, planted faults in `tests/faults/` |
@@ -87,3 +121,4 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
 | trim | about 365 ns at tt (12 decisions and the frames to finish) and 420 ns at ff_cold (14 decisions); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run of 3e6365d, with all cores busy, tt ended 56 min and ff_cold 96 min after the start, and ss_hot and ss_cold within 13 min; at ss_hot 12.2 min with reltol 3e-4 and 15.7 min with 1e-4 (effd4b5) | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
+| trim_b (revised macro) | 365 ns at tt (12 decisions and the frames to finish) | 49.5 min at tt on 69bc5be, with three other simulations on the machine | none (no row reads it yet) |
