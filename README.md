@@ -121,4 +121,4 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
 | trim | about 365 ns at tt (12 decisions and the frames to finish) and 420 ns at ff_cold (14 decisions); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run of 3e6365d, with all cores busy, tt ended 56 min and ff_cold 96 min after the start, and ss_hot and ss_cold within 13 min; at ss_hot 12.2 min with reltol 3e-4 and 15.7 min with 1e-4 (effd4b5) | 4 corners |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
-| trim_b (revised macro) | 365 ns at tt (12 decisions and the frames to finish) | 49.5 min at tt on 69bc5be, with three other simulations on the machine | none (no row reads it yet) |
+| trim_b (revised macro) | 462 ns at tt (a hold of 40 frames after reset, 12 decisions and the frames to finish) | 49.5 min at tt on 69bc5be, with three other simulations on the machine | none (no row reads it yet) |
