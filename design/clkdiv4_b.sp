@@ -165,22 +165,24 @@ Xpsi3 rep_mb_b psi3 vdd vss clkdiv4_b_psi
 Xpsi4 rep_ma psi4 vdd vss clkdiv4_b_psi
 
 * fck and fckq, the mA and mB replicas
-* Their own chains end in a long stage and three small ones, so that fck rises at
-* least 40 ps after the closing mckd fall of slot 4 at ff_cold and still before the
-* next mckd rise at ss_cold.
+* Their own chains end in a long stage and a small one ahead of the buffer, so that
+* fck rises at least 40 ps after the closing mckd fall of slot 4 at ff_cold and
+* still before the next mckd rise at ss_cold.
 Xchain_fck tap_fck rep_fck vdd vss clkdiv4_b_chain lslow=0.3u
 Xchain_fckq tap_fckq rep_fckq vdd vss clkdiv4_b_chain lslow=0.3u
-Xfck_delay1 rep_fck fck_delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xfck_delay2 fck_delay1 fck_delay2 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xfckq_delay1 rep_fckq fckq_delay1 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
-Xfckq_delay2 fckq_delay1 fckq_delay2 vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xfck_delay rep_fck fck_delay vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
+Xfckq_delay rep_fckq fckq_delay vdd vss clkdiv4_b_inv wn=0.3u wp=0.6u
 
 * fck and fckq buffers
 * Each line carries up to eight flop clocks, the engine input and 20 fF of wire,
-* about 60 fF. Two stages tapering by about four keep the edge near 50 ps at the
-* slow corners, so the flops on fck cannot race the engine outputs.
-Xfck_drive fck_delay2 fck_drive vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xfck fck_drive fck vdd vss clkdiv4_b_inv wn=4u wp=8u
-Xfckq_drive fckq_delay2 fckq_drive vdd vss clkdiv4_b_inv wn=1u wp=2u
-Xfckq fckq_drive fckq vdd vss clkdiv4_b_inv wn=4u wp=8u
+* about 80 fF with the buffer's own drains. The slow edge of the delay stage must be
+* sharpened too, so the buffer has three stages tapering by about three. A two-stage
+* buffer left a 96 ps fck rise at ss_hot, which lets the flops on fck race the
+* engine outputs.
+Xfck_drive1 fck_delay fck_drive1 vdd vss clkdiv4_b_inv wn=1u wp=2u
+Xfck_drive2 fck_drive1 fck_drive2 vdd vss clkdiv4_b_inv wn=3u wp=6u
+Xfck fck_drive2 fck vdd vss clkdiv4_b_inv wn=10u wp=20u
+Xfckq_drive1 fckq_delay fckq_drive1 vdd vss clkdiv4_b_inv wn=1u wp=2u
+Xfckq_drive2 fckq_drive1 fckq_drive2 vdd vss clkdiv4_b_inv wn=3u wp=6u
+Xfckq fckq_drive2 fckq vdd vss clkdiv4_b_inv wn=10u wp=20u
 .ends clkdiv4_b
