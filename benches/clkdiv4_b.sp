@@ -163,7 +163,9 @@ meas tran mckd_fall4 when v(mckd_g)=half fall=1 td=$&mckd_rise4
 meas tran mckd_rise5 when v(mckd_g)=half rise=1 td=$&mckd_fall4
 * mckd and sense are slow RC lines, and mckd_g falls short of the rails at the slow
 * corners, so their 10 to 90 % times are taken on the swing that they reach.
-let t = mckd_rise1-100e-12
+* The low level is taken over half a clock period before the rise, because the rise
+* itself starts more than 100 ps before its 50 % point at the slow corners.
+let t = mckd_rise1-312e-12
 meas tran mckd_low_v min v(mckd_g) from=$&t to=$&mckd_rise1
 let t = mckd_fall1+100e-12
 meas tran mckd_high_v max v(mckd_g) from=$&mckd_rise1 to=$&t

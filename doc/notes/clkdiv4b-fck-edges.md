@@ -13,4 +13,4 @@ The chain now keeps one 0.3/0.6 um delay stage and then a three-stage buffer of 
 | ss_cold | 91.8 | 65.3 | 70.5 | 53.5 | 64.5 | 1.4 |
 | ff_cold | 43.1 | 34.8 | 34.8 | 28.3 | 21.3 | 2.2 |
 
-The margins are those of fck and fckq against the closing mckd fall and the next mckd rise, and every one of them is still met. The fck rise is still 97 ps at ss_hot, against 60 ps. A buffer of 2/4, 6/12 and 16/32 um did not shorten it (101 ps at ss_hot) and moved fck 77 ps later at that corner, because the larger first stage slowed the small delay stage ahead of it. Its rise waveform shows the last stage following the fall of the stage ahead of it, about 100 ps at ss_hot, so the rise is set by the taper rather than by the last stage. A shorter edge at ss_hot needs a gentler taper with one more pair of stages, or a wider pull-up ratio in the last two stages, and that is still open.
+The margins are those of fck and fckq against the closing mckd fall and the next mckd rise, and every one of them is still met. The fck rise is still 97 ps at ss_hot, against 60 ps. In the rise at ss_hot the last stage follows the fall of the stage ahead of it, which takes about 100 ps there, so the rise is set by the taper and not by the last stage. A shorter edge at ss_hot needs a gentler taper with one more pair of stages, and that is still open.
