@@ -183,7 +183,7 @@ def write_deck(path, header, netlist, vdd, timing, channel, skew_ps=SKEW_PS):
     text = template.substitute(
         header=header, netlist=netlist, skew_ps=f"{skew_ps:.6f}",
         clocks=ob.clock_sources(timing), phases=ob.phase_sources(timing, channel),
-        controls=controls(channel), initial=ob.initial_lines(vdd),
+        controls=controls(channel), initial=ob.initial_lines(vdd, channel=channel),
         measures=measure_lines(vdd, channel, timing),
         saves="v(p) v(xdut.ca) v(xdut.cb) i(Vdut)",
         tstep=f"{ob.TSTEP_PS}p", tstop=f"{stop:.1f}p",

@@ -306,11 +306,24 @@ FLOPS = ("xa1", "xan", "xb1", "xbn", "xc0", "xc1", "xc2", "xrs", "xrf", "xss", "
 FLOPS_HIGH = ("xrs", "xrf")
 
 
-def initial_lines(vdd, reset=True):
+# flops of chop_retime that hold the engine's levels since fck fell, with the
+# level each holds in the strobe frame before
+HELD_FLOPS = {"xpan": "an", "xpbn": "bn", "xpc0": "cross", "xpsr": "stb", "xpf2": "sel2", "xpf3": "sel3", "xpf4": "sel4"}
+
+
+def initial_lines(vdd, reset=True, channel=None):
     """Flop slave nodes (c, the complement of q) and the SR latch with p low."""
     lines = []
     for flop in FLOPS:
         high = reset and flop in FLOPS_HIGH
+        lines.append(f".ic v(xdut.xrt.{flop}.c)={0 if high else vdd}")
+    for flop, level in HELD_FLOPS.items():
+        if level == "stb":
+            high = reset
+        elif level.startswith("sel"):
+            high = channel == int(level[3])
+        else:
+            high = False
         lines.append(f".ic v(xdut.xrt.{flop}.c)={0 if high else vdd}")
     lines.append(f".ic v(xdut.xl.q)=0 v(xdut.xl.qb)={vdd}")
     return "\n".join(lines)
@@ -436,8 +449,8 @@ def threshold_controls(channel):
     return "\n".join(lines)
 
 
-def threshold_initial(vdd, ca_v, cb_v):
-    return initial_lines(vdd, reset=False) + f"\n.ic v(xdut.ca)={ca_v:.6f} v(xdut.cb)={cb_v:.6f}"
+def threshold_initial(vdd, ca_v, cb_v, channel=None):
+    return initial_lines(vdd, reset=False, channel=channel) + f"\n.ic v(xdut.ca)={ca_v:.6f} v(xdut.cb)={cb_v:.6f}"
 
 
 # stb_r rises at fckq rising in frame 0 and p is read 20 ps after frame 1's fck edge
@@ -477,14 +490,14 @@ def _write(path, skew_ps, timing, channel, controls, measures, initial, saves, s
 def write_threshold_deck(path, ca_v, cb_v, header, netlist, vdd, timing, channel, tstep_ps=TSTEP_PS):
     stop = fck_edge_ps(1) + 100.0
     _write(path, "0", timing, channel, threshold_controls(channel), threshold_measures(timing),
-           threshold_initial(vdd, ca_v, cb_v), "v(xdut.ca) v(xdut.cb) v(p)", stop, header, netlist, tstep_ps)
+           threshold_initial(vdd, ca_v, cb_v, channel), "v(xdut.ca) v(xdut.cb) v(p)", stop, header, netlist, tstep_ps)
 
 
 def write_deck(path, skew_ps, header, netlist, vdd, timing, channel, tstep_ps=TSTEP_PS):
     last = NEXT_RESET_FRAME
     stop = fck_edge_ps(last + 1) + 100.0
     _write(path, f"{skew_ps:.6f}", timing, channel, control_sources(last + 1, channel),
-           measure_lines(vdd, timing, channel), initial_lines(vdd),
+           measure_lines(vdd, timing, channel), initial_lines(vdd, channel=channel),
            "v(xdut.ca) v(xdut.cb) v(xdut.vcm) v(p) v(sense1) v(mckd)", stop, header, netlist, tstep_ps)
 
 
