@@ -278,7 +278,7 @@ def main(argv=None):
     deck = os.path.join(directory, "hold_b.sp")
     log = os.path.join(directory, "hold_b.log")
     try:
-        timing = ob.corner_timing(corner)
+        timing = ob.calibrate_pins(directory, header, netlist, vdd, ob.corner_timing(corner), args.channel)
         print(f"timing: {timing.describe()}", file=sys.stderr)
         write_deck(deck, header, netlist, vdd, timing, args.channel, args.skew_ps)
         with open(log, "w") as output:

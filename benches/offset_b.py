@@ -71,6 +71,7 @@ class OffsetError(RuntimeError):
 
 
 SIGNALS = ("mckd", "sense", "psi", "fck", "fckq")
+PIN_EDGES = ("mckd_rise", "mckd_fall", "sense_rise", "sense_fall")
 
 
 class Timing:
@@ -99,6 +100,11 @@ class Timing:
         self.slews.update(slews or {})
         # mckd's low and high levels in volts, None for the rails
         self.mckd_levels = mckd_levels
+        # The table's mckd and sense edges are those at the pulse gate, after the
+        # held-on pass gate. The pins are driven this much earlier and with these
+        # 10 to 90% times so that the gate sees the table (see pin_timing).
+        self.pin_lead = {name: 0.0 for name in PIN_EDGES}
+        self.pin_slews = {name: self.slews[name] for name in PIN_EDGES}
         self.source = source
         self._check()
 
@@ -116,7 +122,7 @@ class Timing:
                                   ("psi_rise", (-2 * SLOT_PS, -SLOT_PS)), ("psi_fall", (0.0, SLOT_PS))):
             if not low < e[name] < high:
                 raise OffsetError(f"{name} at {e[name]} ps from slot 1 lies outside {low} to {high} ps")
-        for name, slew in self.slews.items():
+        for name, slew in list(self.slews.items()) + list(getattr(self, "pin_slews", {}).items()):
             if not 0.0 < slew < 600.0:
                 raise OffsetError(f"10 to 90% time of {name} is {slew} ps")
 
@@ -134,8 +140,11 @@ class Timing:
 
     def describe(self):
         levels = "" if self.mckd_levels is None else f" from {self.mckd_levels[0]} to {self.mckd_levels[1]} V"
+        pins = ", ".join(f"{name} {self.pin_lead[name]:.1f} ps earlier in {self.pin_slews[name]:.1f} ps"
+                         for name in PIN_EDGES)
         return (f"latency {self.latency_ps:.1f} ps, mckd high {self.edges['mckd_fall']:.1f} ps{levels}, "
-                f"fck {self.fck_after_mckd_ps:.1f} ps after mckd falls, slews {self.slews}, from {self.source}")
+                f"fck {self.fck_after_mckd_ps:.1f} ps after mckd falls, slews {self.slews}, from {self.source}; "
+                f"at the pins {pins}")
 
 
 # columns of the phase path's table, each a 50% instant in ps from mck rising in slot 1
@@ -276,9 +285,10 @@ def clock_sources(timing):
     """mckd, fck and fckq where the phase path puts them, frame 0's slot 1 at slot_start_ps(0, 1)."""
     slot1 = slot_start_ps(0, 1, timing)
     e, s = timing.edges, timing.slews
+    lead, pin = timing.pin_lead, timing.pin_slews
     return "\n".join([
-        pulse_source("mck", slot1, slot1 + e["mckd_fall"], s["mckd_rise"], s["mckd_fall"], SLOT_PS,
-                     levels=timing.mckd_levels),
+        pulse_source("mck", slot1 - lead["mckd_rise"], slot1 + e["mckd_fall"] - lead["mckd_fall"],
+                     pin["mckd_rise"], pin["mckd_fall"], SLOT_PS, levels=timing.mckd_levels),
         pulse_source("fck", slot1 + e["fck_rise"], slot1 + e["fck_fall"], s["fck_rise"], s["fck_fall"], FRAME_PS),
         pulse_source("fckq", slot1 + e["fckq_rise"], slot1 + e["fckq_fall"], s["fckq_rise"], s["fckq_fall"], FRAME_PS),
     ])
@@ -288,12 +298,14 @@ def phase_sources(timing, channel):
     """sense_n and psi_n as channel 1's, n - 1 slots later; channel `channel` carries the skew."""
     slot1 = slot_start_ps(0, 1, timing)
     e, s = timing.edges, timing.slews
+    lead, pin = timing.pin_lead, timing.pin_slews
     lines = []
     for n in range(1, 5):
         shift = slot1 + (n - 1) * SLOT_PS
         skew = " + skew_ps" if n == channel else ""
-        lines.append(pulse_source(f"sense{n}", shift + e["sense_rise"], shift + e["sense_fall"],
-                                  s["sense_rise"], s["sense_fall"], FRAME_PS, skew))
+        lines.append(pulse_source(f"sense{n}", shift + e["sense_rise"] - lead["sense_rise"],
+                                  shift + e["sense_fall"] - lead["sense_fall"],
+                                  pin["sense_rise"], pin["sense_fall"], FRAME_PS, skew))
         lines.append(f"Rsense{n} sense{n}_s sense{n} {{rphase}}")
         lines.append(pulse_source(f"psi{n}", shift + e["psi_rise"], shift + e["psi_fall"],
                                   s["psi_rise"], s["psi_fall"], FRAME_PS))
@@ -666,6 +678,93 @@ def measure_sample(simulator, gain_mv_per_ps=GAIN_MV_PER_PS):
     }
 
 
+# the pin edges are set from this many short runs of the input path
+PIN_PASSES = 2
+
+
+def pin_measure_lines(vdd, timing):
+    """50% instants and 20 to 80% times of mckd and of channel 1's sense, at the pins and at gate a."""
+    low, high = timing.mckd_levels or (0.0, vdd)
+    lines = []
+    slot1 = slot_start_ps(1, 1, timing)
+    for where, mckd, sense in (("pin", "mckd", "sense1"), ("gate", "xdut.mckd_a", "xdut.sense_a")):
+        for node, name, (bottom, top) in ((mckd, "mckd", (low, high)), (sense, "sense", (0.0, vdd))):
+            for edge in ("rise", "fall"):
+                # mckd falls in the slot before about 330 ps ahead of slot 1
+                start = slot1 - (300.0 if edge == "rise" else 150.0)
+                first, last = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+                lines.append(f".meas tran {where}_{name}_{edge} when v({node})={vdd / 2:.4f} {edge}=1 td={start:.1f}p")
+                lines.append(f".meas tran {where}_{name}_{edge}_time trig v({node}) val={bottom + first * (top - bottom):.4f} "
+                             f"{edge}=1 td={start:.1f}p targ v({node}) val={bottom + last * (top - bottom):.4f} "
+                             f"{edge}=1 td={start:.1f}p")
+    return "\n".join(lines)
+
+
+def pin_timing(timing, values):
+    """Timing whose pin edges lead the table by the measured delay of the input path and whose pin
+    10 to 90% times are cut by what the path adds, taking the times to add in quadrature."""
+    result = Timing.__new__(Timing)
+    result.__dict__.update(timing.__dict__)
+    result.pin_lead = dict(timing.pin_lead)
+    result.pin_slews = dict(timing.pin_slews)
+    for name in PIN_EDGES:
+        signal, edge = name.split("_")
+        try:
+            delay = (values[f"gate_{signal}_{edge}"] - values[f"pin_{signal}_{edge}"]) * 1e12
+            # 20 to 80% scaled to 10 to 90%
+            pin_slew = values[f"pin_{signal}_{edge}_time"] * 1e12 * 4 / 3
+            gate_slew = values[f"gate_{signal}_{edge}_time"] * 1e12 * 4 / 3
+            values[f"gate_{signal}_{edge}"]
+        except KeyError as error:
+            raise OffsetError(f"the input path run did not find {error}") from None
+        if not 0.0 <= delay < 300.0:
+            raise OffsetError(f"{name} takes {delay:.1f} ps from the pin to the pulse gate")
+        # the pin moves by the gate's error against the table
+        wanted_ps = slot_start_ps(1, 1, timing) + (0.0 if name == "mckd_rise" else timing.edges[name])
+        result.pin_lead[name] = timing.pin_lead[name] + values[f"gate_{signal}_{edge}"] * 1e12 - wanted_ps
+        added = max(gate_slew ** 2 - pin_slew ** 2, 0.0)
+        wanted = timing.slews[name] ** 2 - added
+        if wanted < (0.2 * timing.slews[name]) ** 2:
+            raise OffsetError(f"{name}: the input path alone makes a {math.sqrt(added):.1f} ps edge, "
+                              f"against {timing.slews[name]:.1f} ps in the table")
+        result.pin_slews[name] = math.sqrt(wanted)
+    return result
+
+
+def write_pin_deck(path, header, netlist, vdd, timing, channel, tstep_ps=TSTEP_PS):
+    _write(path, "0", timing, channel, control_sources(1, channel), pin_measure_lines(vdd, timing),
+           initial_lines(vdd, channel=channel), "v(mckd) v(sense1) v(xdut.mckd_a) v(xdut.sense_a)",
+           fck_edge_ps(2), header, netlist, tstep_ps)
+
+
+def calibrate_pins(directory, header, netlist, vdd, timing, channel, passes=PIN_PASSES):
+    """Pin edges that put the table's edges at the pulse gate, from short runs of frames 0 and 1."""
+    for count in range(1, passes + 1):
+        deck = os.path.join(directory, f"pins_{count}.sp")
+        log = os.path.join(directory, f"pins_{count}.log")
+        write_pin_deck(deck, header, netlist, vdd, timing, channel)
+        with open(log, "w") as output:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT_S)
+        with open(log) as handle:
+            text = handle.read()
+        if result.returncode != 0:
+            raise OffsetError(f"ngspice exited with {result.returncode}, see {log}")
+        values = {}
+        for line in text.splitlines():
+            match = re.match(r"^\s*((?:pin|gate)_[a-z_]+)\s*=\s*(\S+)", line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+        timing = pin_timing(timing, values)
+        print(f"input path pass {count}: " + ", ".join(
+            f"{name} {(values[f'gate_{name}'] - values[f'pin_{name}']) * 1e12:.1f} ps" for name in PIN_EDGES),
+            file=sys.stderr)
+    return timing
+
+
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -780,7 +879,7 @@ def main(argv=None):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     design_gain = CORNER_GAIN_MV_PER_PS.get(corner, GAIN_MV_PER_PS)
     try:
-        timing = corner_timing(corner)
+        timing = calibrate_pins(directory, header, netlist, vdd, corner_timing(corner), args.channel)
         print(f"timing: {timing.describe()}", file=sys.stderr)
         simulator = Simulator(directory, header, netlist, vdd, timing, args.channel)
         result = measure_sample(simulator, design_gain)
