@@ -679,7 +679,7 @@ def measure_sample(simulator, gain_mv_per_ps=GAIN_MV_PER_PS):
 
 
 # the pin edges are set from this many short runs of the input path
-PIN_PASSES = 2
+PIN_PASSES = 3
 
 
 def pin_measure_lines(vdd, timing):
@@ -702,7 +702,7 @@ def pin_measure_lines(vdd, timing):
 
 def pin_timing(timing, values):
     """Timing whose pin edges lead the table by the measured delay of the input path and whose pin
-    10 to 90% times are cut by what the path adds, taking the times to add in quadrature."""
+    10 to 90% times are scaled by the gate's error against the table."""
     result = Timing.__new__(Timing)
     result.__dict__.update(timing.__dict__)
     result.pin_lead = dict(timing.pin_lead)
@@ -712,7 +712,6 @@ def pin_timing(timing, values):
         try:
             delay = (values[f"gate_{signal}_{edge}"] - values[f"pin_{signal}_{edge}"]) * 1e12
             # 20 to 80% scaled to 10 to 90%
-            pin_slew = values[f"pin_{signal}_{edge}_time"] * 1e12 * 4 / 3
             gate_slew = values[f"gate_{signal}_{edge}_time"] * 1e12 * 4 / 3
             values[f"gate_{signal}_{edge}"]
         except KeyError as error:
@@ -722,12 +721,9 @@ def pin_timing(timing, values):
         # the pin moves by the gate's error against the table
         wanted_ps = slot_start_ps(1, 1, timing) + (0.0 if name == "mckd_rise" else timing.edges[name])
         result.pin_lead[name] = timing.pin_lead[name] + values[f"gate_{signal}_{edge}"] * 1e12 - wanted_ps
-        added = max(gate_slew ** 2 - pin_slew ** 2, 0.0)
-        wanted = timing.slews[name] ** 2 - added
-        if wanted < (0.2 * timing.slews[name]) ** 2:
-            raise OffsetError(f"{name}: the input path alone makes a {math.sqrt(added):.1f} ps edge, "
-                              f"against {timing.slews[name]:.1f} ps in the table")
-        result.pin_slews[name] = math.sqrt(wanted)
+        # The pass gate's edge depends on the one it is given, so the pin's time
+        # is scaled by the gate's error and kept no sharper than the bench's edge.
+        result.pin_slews[name] = max(timing.pin_slews[name] * timing.slews[name] / gate_slew, EDGE_PS * 0.8)
     return result
 
 
@@ -759,9 +755,9 @@ def calibrate_pins(directory, header, netlist, vdd, timing, channel, passes=PIN_
                 except ValueError:
                     pass
         timing = pin_timing(timing, values)
-        print(f"input path pass {count}: " + ", ".join(
-            f"{name} {(values[f'gate_{name}'] - values[f'pin_{name}']) * 1e12:.1f} ps" for name in PIN_EDGES),
-            file=sys.stderr)
+        print(f"input path pass {count}, pin to gate and gate's 10 to 90% time: " + ", ".join(
+            f"{name} {(values[f'gate_{name}'] - values[f'pin_{name}']) * 1e12:.1f} ps "
+            f"{values[f'gate_{name}_time'] * 1e12 * 4 / 3:.1f} ps" for name in PIN_EDGES), file=sys.stderr)
     return timing
 
 
