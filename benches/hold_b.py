@@ -183,7 +183,7 @@ def write_deck(path, header, netlist, vdd, timing, channel, skew_ps=SKEW_PS):
     text = template.substitute(
         header=header, netlist=netlist, skew_ps=f"{skew_ps:.6f}",
         clocks=ob.clock_sources(timing), phases=ob.phase_sources(timing, channel),
-        controls=controls(channel), initial=ob.initial_lines(vdd),
+        controls=controls(channel), initial=ob.initial_lines(vdd, channel=channel),
         measures=measure_lines(vdd, channel, timing),
         saves="v(p) v(xdut.ca) v(xdut.cb) i(Vdut)",
         tstep=f"{ob.TSTEP_PS}p", tstop=f"{stop:.1f}p",
@@ -278,7 +278,7 @@ def main(argv=None):
     deck = os.path.join(directory, "hold_b.sp")
     log = os.path.join(directory, "hold_b.log")
     try:
-        timing = ob.corner_timing(corner)
+        timing = ob.calibrate_pins(directory, header, netlist, vdd, ob.corner_timing(corner), args.channel)
         print(f"timing: {timing.describe()}", file=sys.stderr)
         write_deck(deck, header, netlist, vdd, timing, args.channel, args.skew_ps)
         with open(log, "w") as output:
