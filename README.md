@@ -72,9 +72,11 @@ First figures, every one from the schematic:
 | psi, fck and fckq margins | each at least 40 ps | met at every corner, least 6.9 ps above its 40 ps (fckq at ff_cold) | `clkdiv4_b` on 338eb0b |
 | divider rail power, tt | 1.1 mW share | 1.6 mW, not met | `clkdiv4_b` on 338eb0b |
 | static channel mismatch, 3 sigma of 16 samples at tt | at most 3 ps | 11.4 ps, not met | `divider_match_b` on 7877b29 |
-| flip without mismatch, channels 2, 3, 4 | within ±0.15 ps | +1.31, +1.71, +1.88 ps (tt), +2.75, +2.72, +2.86 ps (ss_hot), with the earlier fixed latencies; +0.62 ps (tt, channel 2) and +0.48, +0.64, +0.84 ps (ff_cold) with the phase path's edges; no decision at ss_hot with them | `offset_b2` to `offset_b4` on a5da33d and 9152049 |
+| flip without mismatch, channels 2, 3, 4 | within ±0.15 ps | +1.31, +1.71, +1.88 ps (tt), +2.75, +2.72, +2.86 ps (ss_hot), with the earlier fixed latencies; +0.48, +0.64, +0.84 ps (ff_cold) with the phase path's edges applied at the pins, and +0.80 ps (tt, channel 2) with the pins placed so that the pulse gate sees them (c63bea6) | `offset_b2` to `offset_b4` on a5da33d, 9152049 and c63bea6 |
 | gain | comparator sigma over gain at most 0.14 ps | 3.4 to 7.0 mV/ps | as above |
-| pd_power, p_hold at ff_cold | 10 µW, 0.9 V | 2.5 µW, 1.3198 V for channels 2 and 4 | `hold_b2`, `hold_b4` on 9152049 and ecf1b25; ss_hot fails for channels 2, 3 and 4 |
+| pd_power, p_hold at ff_cold | 10 µW, 0.9 V | 2.37 µW, 1.3198 V for channel 2 (least control margins 606.8 ps before a pulse and 696.1 ps after its charge) | `hold_b2` on 557416f |
+| pd_power, p_hold at ss_hot | 10 µW, 0.9 V | not met: 14.5 µW, and p settles about 0.6 ns after the bench's window opens (−0.053 V) for channels 2 and 3; channel 4 stops with 'timestep too small' | `hold_b2` to `hold_b4` on f39423e |
+| fck and fckq edges, 10 to 90 % | a sharp clock to the retiming flops | fck rise 62.8 (tt), 96.8 (ss_hot), 91.8 (ss_cold), 43.1 ps (ff_cold); the fck-rising flops take the engine's levels from copies on fck falling, which removed a race at ss_hot | `clkdiv4_b` on 4bef772; note on the retiming hold race |
 | engine sequence for channels 2, 3 and 4 | 0 failures, 0 unknown outputs | 0 and 0 over 210 decisions | `logic_b` on 6d4d1fa (RTL) |
 | whole macro trim at tt, channel 2 from −8 ps | residual at most 3 ps | code 26, +4.19 ps, not met; first dither at decision 12, 2.97 mW, latency 42 to 47 ps, 49.5 CPU minutes | `trim_b` on 69bc5be |
 
