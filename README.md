@@ -78,7 +78,7 @@ First figures, every one from the schematic:
 | pd_power, p_hold at ss_hot | 10 µW, 0.9 V | not met: 14.5 µW, and p settles about 0.6 ns after the bench's window opens (−0.053 V) for channels 2 and 3; channel 4 stops with 'timestep too small' | `hold_b2` to `hold_b4` on f39423e |
 | fck and fckq edges, 10 to 90 % | a sharp clock to the retiming flops | fck rise 62.8 (tt), 96.8 (ss_hot), 91.8 (ss_cold), 43.1 ps (ff_cold); the fck-rising flops take the engine's levels from copies on fck falling, which removed a race at ss_hot | `clkdiv4_b` on 4bef772; note on the retiming hold race |
 | engine sequence for channels 2, 3 and 4 | 0 failures, 0 unknown outputs | 0 and 0 over 210 decisions | `logic_b` on 6d4d1fa (RTL) |
-| whole macro trim at tt, channel 2 from −8 ps | residual at most 3 ps | code 26, +4.19 ps, not met; first dither at decision 12, 2.97 mW, latency 42 to 47 ps, 49.5 CPU minutes | `trim_b` on 69bc5be |
+| whole macro trim at tt, channel 2 from −8 ps | residual at most 3 ps | not met: code 26, +4.19 ps, first dither at decision 12, 2.97 mW (69bc5be); code 27, +5.44 ps, decision 13, 3.06 mW (e965d9e); latency 42 to 48 ps (note on the revised macro's first trims) | `trim_b` on 69bc5be and e965d9e |
 
 ## Sign-off
 
