@@ -1,6 +1,6 @@
 # The chop leaves a pulse-order offset of about 5 ps
 
-With the controls settled before Q_1 (commit ec8bc2c on the chopped detector's branch, offset bench at tt, no mismatch, schematic, run build/o1_tt), the flip point is at +5.23 ps and the gain 5.22 mV/ps, so the frame 8 timing was not the only systematic error. We ran the zero-skew decision again with Cs_a and Cs_b saved (run build/exp/f_tt) and read Cs_a - Cs_b just before each fck edge:
+With the controls settled before Q_1 (a commit on the chopped detector's branch that was never merged into main, offset bench at tt, no mismatch, schematic), the flip point is at +5.23 ps and the gain 5.22 mV/ps, so the frame 8 timing was not the only systematic error. We ran the zero-skew decision again with Cs_a and Cs_b saved (run build/exp/f_tt) and read Cs_a - Cs_b just before each fck edge:
 
 | Frames | State | Pulses | Step of Cs_a - Cs_b, mV |
 |---|---|---|---|
@@ -15,6 +15,6 @@ We first took this for the cascodes' headroom, because a capacitor reaches 0.74 
 
 The cause was the first suspect, the disturbance that each pulse left on the pump's shared source and sink nodes (note on the pump's shared-node memory).
 
-On ec8bc2c the hold bench also missed p_hold at tt, but for another reason: its sense pins carry 160 ps pulses (150 ps latency), and these did not reach the pump. With the stronger pulse gate of the next commit the flip on the offset bench moved to +6.06 ps with a gain of 4.65 mV/ps (run build/o2_tt), so the offset is unchanged in kind.
+On that commit the hold bench also missed p_hold at tt, but for another reason: its sense pins carry 160 ps pulses (150 ps latency), and these did not reach the pump. With the stronger pulse gate of the next commit the flip on the offset bench moved to +6.06 ps with a gain of 4.65 mV/ps (schematic), so the offset is unchanged in kind.
 
-The commit and run folders named here belong to a branch of the chopped detector that was never merged into main, so a clone of main cannot repeat these runs.
+These runs were made on a branch of the chopped detector that was never merged into main, so a clone of main cannot repeat them.

@@ -14,6 +14,6 @@ At the end of every pulse the output cascode turned off a few ps before the dump
 The smaller source and sink took ps's memory from 10 mV to 1.5 mV a slot. They stay saturated with the same drain voltage (about 150 uA at 0.2 V against 155 uA for the long device), and their mismatch moves only the common mode, which the chop leaves alone. We kept the steering as it was, because the weaker pull-ups cost about 15 % of the charge of a pulse and gained little once the nodes were small.
 
 ## Fix
-Source 64 by 0.5 um in 16 fingers and sink 31.6 by 1 um in 8, with the reference, its pmos copy and the vcp branch at the same lengths and ratios. This is on the chopped detector, which is not in the macro yet. On commit 1452d39 of that branch the offset bench without mismatch put the flip at +0.77 ps at tt (gain 5.79 mV/ps) and +0.40 ps at ff_cold (6.26 mV/ps), where the second cut gave +6.06 and +3.87 ps (schematic). The gains are still short of 9 mV/ps, because the crossings carry a share of about 0.24 of the held difference. At the slow corners the pulses are cut or lost before the pump (note on the slow-corner pulse gate), so no flip was found there.
+Source 64 by 0.5 um in 16 fingers and sink 31.6 by 1 um in 8, with the reference, its pmos copy and the vcp branch at the same lengths and ratios. This was on the second chopped cut, on a branch that was never merged into main. There the offset bench without mismatch put the flip at +0.77 ps at tt (gain 5.79 mV/ps) and +0.40 ps at ff_cold (6.26 mV/ps), where the second cut gave +6.06 and +3.87 ps (schematic). The gains are still short of 9 mV/ps, because the crossings carry a share of about 0.24 of the held difference. At the slow corners the pulses are cut or lost before the pump (note on the slow-corner pulse gate), so no flip was found there.
 
-Commit 1452d39 and the saved-node runs belong to a branch of the chopped detector that was never merged into main, and the decks were copies outside the repository, so a clone of main cannot repeat these runs.
+These runs were made on a branch of the chopped detector that was never merged into main, and the decks were copies outside the repository, so a clone of main cannot repeat them.

@@ -10,6 +10,6 @@ Closing the gates on a copy of mckd two gates late passed the pulse at 190 ps, w
 The closing delay, psi's fall, fck and the select's settling share the 312 ps of mckd's low half, and at ss_hot the chop flop and the select alone took 308 ps of it in one decision with a 140 ps latency (note on channel 4 at the frame edge). The timing of the frame edge must be planned again as a whole: a later closing edge needs a later psi and fck, and a later fck needs a select that settles within about 200 ps at ss_hot.
 
 ## Where it stands
-The gates close on mckd itself, as in the second chopped cut (commit 1452d39 of the chopped detector's branch, not in the macro). At ss_hot with a 160 ps sense latency the offset bench's zero-skew decision moved Cs_a - Cs_b by -116 mV, because the pulses arrive cut, and at ss_cold with 170 ps and at ss_hot with 176 ps no pulse reached the pump (offset bench and decks of it, schematic, no mismatch). The hold testbench, with 150 ps of latency behind its own drivers, saw no pulse at either slow corner.
+The gates close on mckd itself, as in the second chopped cut (on the chopped detector's branch, which was never merged into main). At ss_hot with a 160 ps sense latency the offset bench's zero-skew decision moved Cs_a - Cs_b by -116 mV, because the pulses arrive cut, and at ss_cold with 170 ps and at ss_hot with 176 ps no pulse reached the pump (offset bench and decks of it, schematic, no mismatch). The hold testbench, with 150 ps of latency behind its own drivers, saw no pulse at either slow corner.
 
-Commit 1452d39 belongs to a branch of the chopped detector that was never merged into main, and the decks with saved nodes were copies outside the repository, so a clone of main cannot repeat these runs.
+These runs were made on a branch of the chopped detector that was never merged into main, and the decks with saved nodes were copies outside the repository, so a clone of main cannot repeat them.
