@@ -1,5 +1,6 @@
 """Edge, skew and step measurements shared by the wavealign benches."""
 
+import bisect
 import math
 
 
@@ -66,6 +67,17 @@ def crossing_after(times, values, level, edge, after):
 def skew_ps(reference_time, channel_time, slots, slot_ps=625.0):
     """Skew of a channel against the reference, t_n - t_1 - slots * 625 ps, in ps."""
     return (channel_time - reference_time) * 1e12 - slots * slot_ps
+
+
+def value_at(times, values, time):
+    """Linear interpolation of a waveform at time, which must lie within it."""
+    index = bisect.bisect_left(times, time)
+    if not times or index == len(times) or time < times[0]:
+        raise MeasureError(f"no sample at {time}")
+    if times[index] == time or index == 0:
+        return values[index]
+    t0, t1 = times[index - 1], times[index]
+    return values[index - 1] + (time - t0) / (t1 - t0) * (values[index] - values[index - 1])
 
 
 def average(times, values, start, stop):

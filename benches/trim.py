@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FRAME = 2.5e-9
 SLOT = 625e-12
 DECISION_FRAMES = 11
+WINDOW_FRAMES = 9
 MAX_DECISIONS = 33
 CHANNELS = (2, 3, 4)
 
@@ -64,6 +65,9 @@ def parse_arguments(argv):
                         help="hold mission mode, and so pd, from the start for this long")
     parser.add_argument("--macro", choices=sorted(MACROS), default="a",
                         help="a: the macro of today; b: the revised phase path with the chopped detector")
+    parser.add_argument("--stop-ns", type=float, default=0.0,
+                        help="stop after this long and print each decision's Cs_a - Cs_b at its strobe, "
+                             "not the trim's result (today's macro only)")
     arguments = parser.parse_args(argv)
 
     skews = [float(value) for value in arguments.skew.split()]
@@ -77,7 +81,11 @@ def parse_arguments(argv):
     mask = [arguments.mask[2 - index] == "1" for index in range(3)]
     if not 0 <= arguments.power_down_ns <= 2000:
         parser.error("--power-down-ns lies in 0 to 2000")
-    return skews, mask, codes, arguments.power_down_ns, MACROS[arguments.macro]
+    if arguments.stop_ns and not 20 <= arguments.stop_ns <= 2000:
+        parser.error("--stop-ns lies in 20 to 2000")
+    if arguments.stop_ns and arguments.macro != "a":
+        parser.error("--stop-ns reads the strobe of today's macro, which retimes it on fck")
+    return skews, mask, codes, arguments.power_down_ns, MACROS[arguments.macro], arguments.stop_ns
 
 
 def environment():
@@ -92,10 +100,12 @@ def digital_levels(vdd):
     return f"in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12"
 
 
-def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=None):
+def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=None, stop_ns=0.0):
     macro = macro or MACROS["a"]
     vdd = float(env["SIGNOFF_VDD"])
     stop = (12 + DECISION_FRAMES * MAX_DECISIONS * sum(mask) + 8) * FRAME + power_down_ns * 1e-9
+    if stop_ns:
+        stop = stop_ns * 1e-9
     # start must rise after mission mode ends, because the engine ignores it in mission mode
     start_ns = max(14.0, power_down_ns + 5.0)
 
@@ -177,13 +187,13 @@ def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=N
     lines += [f"Rdrive_{name} e_{name} {name} 1k" for name in pins]
 
     saved = ["gate1", "gate2", "gate3", "gate4", "xtop.mckd", "sense1", "sense2", "sense3", "sense4",
-             "stb", "pd", "p", "xtop.xdetector.ca", "xtop.xdetector.cb", "xtop.xdetector.vcp",
+             "fck", "rst", "stb", "pd", "p", "xtop.xdetector.ca", "xtop.xdetector.cb", "xtop.xdetector.vcp",
              "xtop.xdetector.vcn"] + flags + [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
     lines += [
         "",
         ".control",
         "save " + " ".join(f"v({node})" for node in saved) + " i(Vdd)",
-        "stop when v(finish) > {0}".format(0.5 * vdd),
+    ] + ([] if stop_ns else ["stop when v(finish) > {0}".format(0.5 * vdd)]) + [
         f"tran 5p {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -313,8 +323,57 @@ def figures(columns, vdd, mask):
     return result
 
 
+def decision_figures(columns, vdd, mask):
+    """Cs_a - Cs_b of each whole decision at its strobe, and the steps of the first one's frames.
+
+    The detector takes each engine level on the fck rise after the pin has changed, so a
+    window opens on the fck rise after rst falls and the strobe comes on the fck rise after
+    stb rises. Each step is the change of Cs_a - Cs_b from one frame's fck rise to the next;
+    charge that is still in the pump at an fck rise counts in the next frame.
+    """
+    if sum(mask) != 1:
+        raise measure.MeasureError("a run of decisions takes one channel")
+    channel = CHANNELS[mask.index(True)]
+    time = columns["time"]
+    half = 0.5 * vdd
+    clock = rising_edges(columns, "fck", half)
+    opens = measure.crossings(time, columns["v(rst)"], half, "fall")
+    strobes = measure.crossings(time, columns["v(stb)"], half, "rise")
+    difference = [a - b for a, b in zip(columns["v(xtop.xdetector.ca)"], columns["v(xtop.xdetector.cb)"])]
+
+    def at(when):
+        return measure.value_at(time, difference, when) * 1e3
+
+    def next_edge(after):
+        later = [edge for edge in clock if edge > after]
+        if not later:
+            raise measure.MeasureError(f"no fck rise after {after}")
+        return later[0]
+
+    result = {}
+    count = 0
+    for strobe_pin in strobes:
+        window_pins = [edge for edge in opens if edge < strobe_pin]
+        if not window_pins:
+            continue
+        strobe = next_edge(strobe_pin)
+        edges = [edge for edge in clock if next_edge(window_pins[-1]) <= edge <= strobe]
+        if len(edges) != WINDOW_FRAMES + 1:
+            raise measure.MeasureError(f"{len(edges) - 1} frames between the window's start and its strobe")
+        count += 1
+        result[f"cs_diff_d{count}_mv"] = at(strobe)
+        result[f"code_d{count}"] = code_at(columns, channel, half, strobe)
+        if count == 1:
+            for frame in range(1, WINDOW_FRAMES + 1):
+                result[f"step{frame}_mv"] = at(edges[frame]) - at(edges[frame - 1])
+    if not count:
+        raise measure.MeasureError("no whole decision in the run")
+    result["decisions"] = count
+    return result
+
+
 def main(argv):
-    skews, mask, codes, power_down_ns, macro = parse_arguments(argv)
+    skews, mask, codes, power_down_ns, macro, stop_ns = parse_arguments(argv)
     env = environment()
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -325,7 +384,7 @@ def main(argv):
                    + [os.path.join(ROOT, source) for source in macro["sources"]], check=True)
 
     deck = os.path.join(work, "trim.sp")
-    write_deck(deck, env, skews, mask, codes, engine, power_down_ns, macro)
+    write_deck(deck, env, skews, mask, codes, engine, power_down_ns, macro, stop_ns)
     with open(os.path.join(work, "trim.log"), "w") as log:
         run = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode != 0:
@@ -339,7 +398,7 @@ def main(argv):
 
     try:
         columns = measure.read_wrdata(os.path.join(work, "trim.txt"))
-        result = figures(columns, vdd, mask)
+        result = decision_figures(columns, vdd, mask) if stop_ns else figures(columns, vdd, mask)
     except measure.MeasureError as error:
         sys.exit(f"trim: {error}")
     for name, value in result.items():

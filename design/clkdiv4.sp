@@ -104,32 +104,53 @@ Xwire_mckd mckd_in vss cparasitic c=5f
 Xmckd_delay mckd_in mckd_delayed vss vss vss vss vdd vdd vss dcde
 Xmckd_driver mckd_delayed mckd vdd vss phase_driver
 
-* master taps
-* tap_a and tap_b drive a dcde input each, and the other two carry an equal load.
-* With the master outputs loaded unequally the divider error was 0.65 ps at ss.
+* master taps, one on every master output
 Xtap_a ma_b tap_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xtap_a_b ma tap_a_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xtap_b mb_b tap_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xtap_b_b mb tap_b_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
-Xtap_load_a tap_a_b tap_load_a vdd vss clkdiv4_inv wn=1u wp=2u
-Xtap_load_b tap_b_b tap_load_b vdd vss clkdiv4_inv wn=1u wp=2u
 
 * psi replicas
-Xpsi_delay_a tap_a ma_rep vss vss vss vss vdd vdd vss dcde
-Xpsi_delay_b tap_b mb_rep vss vss vss vss vdd vdd vss dcde
+* Each psi has its own chain from the master output that rises where that psi
+* falls, so every psi fall passes the same edge of the same stages with the same
+* load. With one chain a master and an inverter for the complement, psi4 fell
+* 20 ps ahead of psi1 in the macro at tt, cut into the closing edge of Q_4 and
+* moved channel 4's decision by about 17 mV.
+Xpsi_delay1 tap_b_b rep1 vss vss vss vss vdd vdd vss dcde
+Xpsi_delay2 tap_a rep2 vss vss vss vss vdd vdd vss dcde
+Xpsi_delay3 tap_b rep3 vss vss vss vss vdd vdd vss dcde
+Xpsi_delay4 tap_a_b rep4 vss vss vss vss vdd vdd vss dcde
+Xslow1 rep1 rep1_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
+Xslow2 rep2 rep2_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
+Xslow3 rep3 rep3_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
+Xslow4 rep4 rep4_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
 
-* The long inverters hold every psi fall at least 40 ps after the mckd fall of its
-* slot at ff_cold, where the margin is smallest.
-Xslow_a ma_rep ma_rep_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
-Xslow_b mb_rep mb_rep_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
-Xpsi2 ma_rep_b psi2 vdd vss clkdiv4_inv wn=0.5u wp=1u
-Xpsi3 mb_rep_b psi3 vdd vss clkdiv4_inv wn=0.5u wp=1u
-Xpsi4_in ma_rep_b ma_rep_buf vdd vss clkdiv4_inv wn=0.3u wp=0.6u
-Xpsi1_in mb_rep_b mb_rep_buf vdd vss clkdiv4_inv wn=0.3u wp=0.6u
-Xpsi4 ma_rep_buf psi4 vdd vss clkdiv4_inv wn=0.5u wp=1u
-Xpsi1 mb_rep_buf psi1 vdd vss clkdiv4_inv wn=0.5u wp=1u
+* psi drivers
+* The long middle stage puts every psi fall about 110 ps after the mckd fall of
+* its slot at tt (75 ps at ff_cold), past most of the pulse gate's closing edge,
+* and still 56 ps ahead of the next mckd rise at ss_hot.
+Xpsi_in1 rep1_b psi1_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_in2 rep2_b psi2_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_in3 rep3_b psi3_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_in4 rep4_b psi4_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_mid1 psi1_a psi1_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
+Xpsi_mid2 psi2_a psi2_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
+Xpsi_mid3 psi3_a psi3_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
+Xpsi_mid4 psi4_a psi4_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
+Xpsi1 psi1_b psi1 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi2 psi2_b psi2 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi3 psi3_b psi3 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi4 psi4_b psi4 vdd vss clkdiv4_inv wn=0.5u wp=1u
 
-* frame clock, its own buffer on the mA replica
-Xfck ma_rep_b fck vdd vss clkdiv4_inv wn=1u wp=2u
-Xfck_load mb_rep_b fck_load vdd vss clkdiv4_inv wn=1u wp=2u
+* frame clock, the mA copy, buffered from the psi4 chain
+* The other chains carry the same first stage and its load, so the fck load
+* reaches no chain's slow node.
+Xfck_in rep4_b fck_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xfck fck_b fck vdd vss clkdiv4_inv wn=1u wp=2u
+Xspare_in1 rep1_b spare1 vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xspare_in2 rep2_b spare2 vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xspare_in3 rep3_b spare3 vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xspare1 spare1 spare_out1 vdd vss clkdiv4_inv wn=1u wp=2u
+Xspare2 spare2 spare_out2 vdd vss clkdiv4_inv wn=1u wp=2u
+Xspare3 spare3 spare_out3 vdd vss clkdiv4_inv wn=1u wp=2u
 .ends clkdiv4

@@ -80,6 +80,21 @@ class AverageTest(unittest.TestCase):
             measure.average([0.0, 1.0], [1.0, 1.0], 0.5, 0.5)
 
 
+class ValueAtTest(unittest.TestCase):
+
+    def test_between_and_on_samples(self):
+        times, values = [0.0, 1.0, 3.0], [0.0, 2.0, -2.0]
+        self.assertAlmostEqual(measure.value_at(times, values, 0.5), 1.0)
+        self.assertAlmostEqual(measure.value_at(times, values, 2.0), 0.0)
+        self.assertAlmostEqual(measure.value_at(times, values, 3.0), -2.0)
+        self.assertAlmostEqual(measure.value_at(times, values, 0.0), 0.0)
+
+    def test_outside_the_data_fails(self):
+        for time in (-0.1, 3.1):
+            with self.subTest(time=time), self.assertRaises(measure.MeasureError):
+                measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, -2.0], time)
+
+
 class StepTest(unittest.TestCase):
 
     def test_even_steps(self):

@@ -12,10 +12,10 @@ ENV = {"SIGNOFF_HEADER": "header.sp", "SIGNOFF_NETLIST": "netlist.sp",
 
 
 def deck(argv):
-    skews, mask, codes, power_down_ns, macro = trim.parse_arguments(argv)
+    skews, mask, codes, power_down_ns, macro, stop_ns = trim.parse_arguments(argv)
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "trim.sp")
-        trim.write_deck(path, ENV, skews, mask, codes, "engine.vvp", power_down_ns, macro)
+        trim.write_deck(path, ENV, skews, mask, codes, "engine.vvp", power_down_ns, macro, stop_ns)
         with open(path) as handle:
             return handle.read()
 
@@ -47,6 +47,22 @@ class MacroChoice(unittest.TestCase):
     def test_unknown_macro_stops(self):
         with self.assertRaises(SystemExit):
             trim.parse_arguments(["--macro", "c"])
+
+
+class DecisionRun(unittest.TestCase):
+    def test_fixed_stop_without_the_finish_condition(self):
+        text = deck(["--mask", "100", "--stop-ns", "52"])
+        self.assertIn("tran 5p 5.2000e-08", text)
+        self.assertNotIn("stop when", text)
+        self.assertIn("v(fck) v(rst) v(stb)", text)
+
+    def test_trim_keeps_the_finish_condition(self):
+        self.assertIn("stop when v(finish) > 0.6", deck([]))
+
+    def test_stop_out_of_range_or_on_the_revised_macro_stops(self):
+        for argv in (["--stop-ns", "5"], ["--stop-ns", "52", "--macro", "b"]):
+            with self.subTest(argv=argv), self.assertRaises(SystemExit):
+                trim.parse_arguments(argv)
 
 
 if __name__ == "__main__":

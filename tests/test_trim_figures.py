@@ -170,6 +170,71 @@ class FirstDitherTest(unittest.TestCase):
             trim.figures(columns, VDD, [True, False, False])
 
 
+def decision_columns(steps_mv, strobe_pin=None, codes=(16, 15)):
+    """One channel-4 decision: fck every frame, rst falling in frame 0 and stb rising in frame 9,
+    as the engine sets them, and Cs_a - Cs_b moving by steps_mv[k] 1 ns into detector frame k + 1."""
+    first = 1e-9
+    edges = [first + frame * FRAME for frame in range(14)]
+    strobe_pin = first + 9 * FRAME + 0.15e-9 if strobe_pin is None else strobe_pin
+    signals = {
+        "fck": square(edges, 2 * SLOT),
+        "rst": step(first + 0.15e-9, high_first=True),
+        "stb": square([strobe_pin], FRAME),
+    }
+    difference = [(0.0, 0.0), (edges[1] + 0.9e-9, 0.0)]
+    level = 0.0
+    for frame, step_mv in enumerate(steps_mv, start=1):
+        difference.append((edges[frame] + 0.9e-9, level))
+        level += step_mv * 1e-3
+        difference.append((edges[frame] + 1.1e-9, level))
+    difference.append((edges[-1], level))
+    signals["xtop.xdetector.ca"] = [(t, 0.6 + v / 2) for t, v in difference]
+    signals["xtop.xdetector.cb"] = [(t, 0.6 - v / 2) for t, v in difference]
+    for channel in (2, 3, 4):
+        code = codes[0] if channel == 4 else 16
+        for bit in range(5):
+            level_bit = VDD if code >> bit & 1 else 0.0
+            signals[f"c{channel}_{bit}"] = [(0.0, level_bit), (edges[-1], level_bit)]
+    times = sorted({t for points in signals.values() for t, _ in points if t <= edges[-1]})
+    columns = {"time": times}
+    for name, points in signals.items():
+        columns[f"v({name})"] = sample(points, times)
+    return columns
+
+
+class DecisionFiguresTest(unittest.TestCase):
+    STEPS = (180.0, -4.0, -3.0, -2.0, -170.0, 5.0, 6.0, 7.0, 8.0)
+
+    def test_strobe_level_and_steps(self):
+        result = trim.decision_figures(decision_columns(self.STEPS), VDD, [False, False, True])
+        self.assertEqual(result["decisions"], 1)
+        self.assertAlmostEqual(result["cs_diff_d1_mv"], sum(self.STEPS), places=6)
+        self.assertAlmostEqual(result["step1_mv"], 180.0, places=6)
+        self.assertAlmostEqual(result["step5_mv"], -170.0, places=6)
+        self.assertAlmostEqual(result["step9_mv"], 8.0, places=6)
+        self.assertEqual(result["code_d1"], 16)
+
+    def test_sign_follows_cs_a(self):
+        steps = tuple(-value for value in self.STEPS)
+        result = trim.decision_figures(decision_columns(steps), VDD, [False, False, True])
+        self.assertAlmostEqual(result["cs_diff_d1_mv"], -sum(self.STEPS), places=6)
+
+    def test_run_without_a_strobe_fails(self):
+        columns = decision_columns(self.STEPS)
+        columns["v(stb)"] = [0.0] * len(columns["time"])
+        with self.assertRaises(measure.MeasureError):
+            trim.decision_figures(columns, VDD, [False, False, True])
+
+    def test_window_of_the_wrong_length_fails(self):
+        columns = decision_columns(self.STEPS, strobe_pin=1e-9 + 7 * FRAME + 0.15e-9)
+        with self.assertRaises(measure.MeasureError):
+            trim.decision_figures(columns, VDD, [False, False, True])
+
+    def test_two_channels_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            trim.decision_figures(decision_columns(self.STEPS), VDD, [False, True, True])
+
+
 class LogFaultsTest(unittest.TestCase):
     STOP = "39: condition met: stop  when v(finish) > 0.6\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
 

@@ -24,6 +24,7 @@ Xpa pd pdd parkb vdd vss det_nand2 wn=1u wp=1u
 Xpi parkb park vdd vss det_inv wn=1u wp=2u
 
 * nmos reference, 20 uA, cascoded like the sink so that both see the same drain voltage
+* Every mirror device has the length of the pump device it sets.
 * nbias is not pulled down in power-down. With the bench current opened and vcn
 * parked at vss, nothing drives it and it holds its level.
 * While the decoupling is still held after pd falls, the bench current waits
@@ -37,20 +38,20 @@ Xvi swxb swx vdd vss det_inv wn=0.5u wp=1u
 Xvg park swx swon vdd vss det_nor2 wn=1u wp=2u
 XMsw ibias swon nbias vss sg13_lv_nmos w=4u l=0.13u ng=1
 XMrc nbias vcn nr vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMref nr nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
+XMref nr nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * pmos reference, cascoded like the source
 * pbias holds its level in the same way, with vcp parked at vdd
 XMnpc pbias vcn np vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMnp np nbias vss vss sg13_lv_nmos w=16u l=4u ng=4
+XMnp np nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 XMprc pbias vcp pr vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMpref pr pbias vdd vdd sg13_lv_pmos w=32u l=2u ng=8
+XMpref pr pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * cascode gate levels, 50 uA each
 * vcn is fed from the vcp branch and not from pbias, because a loop through the
 * cascoded references has a second operating point with no current
 XMncs vcp parkb ncp vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMncp ncp nbias vss vss sg13_lv_nmos w=40u l=4u ng=10
+XMncp ncp nbias vss vss sg13_lv_nmos w=10u l=1u ng=5
 XMcp vcp vcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMpcn vcn vcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMcn vcn vcn vss vss sg13_lv_nmos w=0.9u l=2u ng=1
