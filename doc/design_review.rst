@@ -5,7 +5,8 @@ Findings R1 to R10 were found in the architecture before design work, by reading
 arithmetic, with no circuit simulation. A second reading of the architecture and the
 specification added S1 and S2, again with no simulation. F1 to F13 came from the first
 cut's own runs and from a reading of the revised architecture. G1 to G13 came from the
-runs of the chopped cut and from one more reading of the revised timing plan. Each finding
+runs of the chopped cut and from one more reading of the revised timing plan. H1 came
+from the first trims of channels 3 and 4 in the macro. Each finding
 below was worked into the plan. The last column names the test or run that covers it, says
 where it is not met yet, or says plainly that its part is not built yet.
 
@@ -343,3 +344,9 @@ where it is not met yet, or says plainly that its part is not built yet.
      - major
      - make trim takes skews within 8 ps at tt.
      - not built: make trim (production)
+   * - H1
+     - Channel 4 froze at code 3 at tt: psi4 cut Q_4's closing edge and the
+       pump's shared nodes kept a pulse for a slot.
+     - critical
+     - Equal psi chains per channel, a short pump source and sink.
+     - residual_channels_34, decide benches

@@ -22,23 +22,24 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.44 ps (signed +1.44; 1.54 ps at the switch threshold) | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 26 (untrimmed skew −8.05 ps), first dither at decision 12 | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| convergence: decision of the first dither | at most 24 | decision 12 (tt), 14 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| power with trim running | at most 3 mW | 2.25 mW | tt | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| residual_skew at every corner | at most 3 ps | 1.44 ps (tt); not met: +5.15 ps at ff_cold (code 28 from −4.64 ps, where the f0d08ff run gave code 22 and 0.24 ps), 13.30 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 290 and 250 to 261 ps) and a false dither stops the trim at decision 2 | all four | schematic, trim bench in the `signoff run` of `.ci/run` on a clean clone of 3e6365d (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.44 ps (signed −0.44; 0.35 ps at the switch threshold) | tt | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 24 (untrimmed skew −8.06 ps), first dither at decision 10 | tt | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| convergence: decision of the first dither | at most 24 | decision 10 (tt), 7 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| power with trim running | at most 3 mW | 2.33 mW | tt | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| residual_skew at every corner | at most 3 ps | 0.44 ps (tt), 0.68 ps (ff_cold, code 21 from −4.65 ps); not met: 13.29 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 289 and 249 to 261 ps) and a false dither stops the trim at decision 2. With typical transistors at 1.08 V and 85 °C no pulse reaches the pump either (decide_2 bench), so the trim fails there too | all four | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 1.21 ps (channel 3, code 20, signed −1.21) and 0.12 ps (channel 4, code 12), first dither at decision 6 for each | tt | schematic, trim_34 bench, `signoff sim` on 8b5cba3 |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| detector offset without mismatch (flip of the nominal detector) | — | −0.63 (tt), −0.12 (ss_cold), +0.04 (ss_hot), −0.49 (ff_cold, on 939bb43; −0.65 in an earlier run) ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner |
+| detector offset without mismatch (flip of the nominal detector) | — | −0.41 (tt), −0.32 (ss_cold), −0.36 (ss_hot), −0.35 (ff_cold) ps, gains of 7.2, 18.6, 16.1 and 5.6 mV/ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner on 8b5cba3 |
 | detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −21.28 to +21.40 ps (tt), −17.06 to +15.73 (ss_cold), −17.89 to +17.04 (ss_hot), −20.46 to +22.26 ps (ff_cold); single flips from −11.8 to +12.6 ps, comparator thresholds from −16.75 to +14.25 mV; two to four decisions a sample | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 20cac37 |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 95 nV (tt), 25 nV (ss_cold), 131 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.29 (tt), 0.23 (ss_cold), 0.41 (ss_hot), 0.43 mV (ff_cold); 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner on the bias of this revision |
-| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on the bias of this revision |
-| detector power with trim running | budget 0.7 mW | 0.784 mW | tt | schematic, hold bench, `signoff sim` at tt on the bias of this revision |
-| divide-by-4 phase error, no mismatch | — | at most 0.12 ps | all four | schematic, clkdiv4 bench, `signoff sim` at each corner |
+| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 8b5cba3 |
+| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 94 nV (tt), 28 nV (ss_cold), 142 nV (ss_hot), 70 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 8b5cba3 |
+| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.26 (ss_cold), 0.22 (ss_hot), 0.44 mV (ff_cold); 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner on 8b5cba3 |
+| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on 8b5cba3 |
+| detector power with trim running | budget 0.7 mW | 0.784 mW | tt | schematic, hold bench, `signoff sim` at tt on 8b5cba3 |
+| divide-by-4 phase error, no mismatch | — | at most 0.03 ps; the four psi falls agree within 0.1 ps, 111 ps (tt), 228 ps (ss_cold), 274 ps (ss_hot) and 75 ps (ff_cold) after the mckd fall of their slot | all four | schematic, clkdiv4 bench, `signoff sim` at each corner on 8b5cba3 |
 | sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
 | flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
 
@@ -112,7 +113,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 3e6365d with an empty HOME took 1 h 38 min on 8 cores and 616 CPU minutes and ended in SIGNOFF OPEN, past the 90 minutes that the budget allows (cpu_budget in `signoff/pending`). Its longest run was the trim at ff_cold, which ended 96 minutes after the start, past the 60 CPU minutes allowed for one run; the trim at tt ended after 56 minutes and the 64 offset samples ran beside them. The run on 2a8f88f, the same design, took 1 h 40 min; earlier landings took 49 min (20cac37) and 1 h 07 min (f0d08ff), when the trim at ff_cold stopped at decision 8.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 440c993 with an empty HOME took 52 min on 8 cores and 313 CPU minutes and ended in SIGNOFF OPEN, within the 90 minutes that the budget allows but past the aim of 240 CPU minutes (cpu_budget in `signoff/pending`). The runs of 8b5cba3 below ran with up to eight simulations on the 8 cores, so their wall time stands for their CPU time.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
@@ -121,6 +122,8 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | hold | 60.4 ns (one decision, then pd) | about 520 s (tt) | 4 corners |
 | settle | 4 µs of the bias network alone (1 µs in power-down, then 3 µs after pd falls) | 15 to 17 s | 4 corners |
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
-| trim | about 365 ns at tt (12 decisions and the frames to finish) and 420 ns at ff_cold (14 decisions); 91 ns where the trim stops at decision 2 | 49 min at tt with reltol 3e-4 alone on the machine (81 min with 1e-4); in the CI run of 3e6365d, with all cores busy, tt ended 56 min and ff_cold 96 min after the start, and ss_hot and ss_cold within 13 min; at ss_hot 12.2 min with reltol 3e-4 and 15.7 min with 1e-4 (effd4b5) | 4 corners |
+| trim | about 310 ns at tt (10 decisions and the frames to finish) and 227 ns at ff_cold (7 decisions); 91 ns where the trim stops at decision 2 | 22 min at tt, 20.5 min at ff_cold, 4.9 min at ss_hot and ss_cold (8b5cba3) | 4 corners |
+| trim_34 | 367 ns at tt (channel 3 and channel 4, 6 decisions each, and the frames to finish); 642 ns on 53666b6, where channel 4 ran to decision 15 | 26 min at tt on 8b5cba3 (38 min on 53666b6) | tt |
+| decide_2, decide_3, decide_4 | 52 ns (one decision) | 4 min at tt | none (no row reads them); `signoff sim signoff/wavealign.toml decide_4 --corner tt` runs one |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
 | trim_b (revised macro) | 462 ns at tt (a hold of 40 frames after reset, 12 decisions and the frames to finish) | 49.5 min at tt on 69bc5be, with three other simulations on the machine | none (no row reads it yet) |

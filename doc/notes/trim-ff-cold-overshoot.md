@@ -24,6 +24,4 @@ One pair carries only about 0.54 mV a ps of skew (4.3 mV a ps over eight pairs),
 
 The offset bench does not show it. At ff_cold without mismatch (sense 150 ps after mckd, schematic, `signoff sim` on 939bb43) the flip is -0.49 ps with a gain of 4.57 mV/ps over the last 0.5 ps, so the flat response near balance comes with the macro's own phases and controls, as the pulse-pair error of the revised phase path did at tt.
 
-Cause: not found yet. Between f0d08ff and 2a8f88f only the bias and power-down of the detector changed in the circuits (held decoupling on vcp and vcn, parked rails, the vcm divider opened at both ends), and the hold bench shows vcp and vcn moving by about 14 and -11 mV over one window. The same dependence of a pulse's charge on the state of the pump that stops the pulse pairs from cancelling with wider pulses (note on the level dependence of the pulse pairs) is the first suspect, because it also gives a flat response near balance.
-
-Fix: not made. residual_skew lists ff_cold with its figure, and the chopped detector, which must keep the pump's shared nodes settled within a slot, is to be checked against this run's table at ff_cold.
+Fix: the equal psi chains and the short pump source and sink of 8b5cba3 (note on channel 4's offset at tt) ended the overshoot. The trim at ff_cold then stopped at code 21 with -0.68 ps left and a dither at decision 7 (trim bench, schematic, `signoff sim`), so the pump's memory and the early psi falls were most of this fault. No run has split the two.
