@@ -85,17 +85,9 @@ def average(times, values, start, stop):
     if not times or start < times[0] or stop > times[-1] or stop <= start:
         raise MeasureError(f"cannot average from {start} to {stop}")
 
-    def value_at(time):
-        for index in range(1, len(times)):
-            if times[index] >= time:
-                t0, t1 = times[index - 1], times[index]
-                share = 0.0 if t1 == t0 else (time - t0) / (t1 - t0)
-                return values[index - 1] + share * (values[index] - values[index - 1])
-        return values[-1]
-
-    points = [(start, value_at(start))]
+    points = [(start, value_at(times, values, start))]
     points += [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points.append((stop, value_at(stop)))
+    points.append((stop, value_at(times, values, stop)))
     area = sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
 

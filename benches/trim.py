@@ -357,7 +357,8 @@ def decision_figures(columns, vdd, mask):
         if not window_pins:
             continue
         strobe = next_edge(strobe_pin)
-        edges = [edge for edge in clock if next_edge(window_pins[-1]) <= edge <= strobe]
+        window = next_edge(window_pins[-1])
+        edges = [edge for edge in clock if window <= edge <= strobe]
         if len(edges) != WINDOW_FRAMES + 1:
             raise measure.MeasureError(f"{len(edges) - 1} frames between the window's start and its strobe")
         count += 1

@@ -3,10 +3,9 @@
 .subckt det_pump ca cb dump nbias pbias gap gbp gdp gan gbn gdn vdd vss
 
 * source, 50 uA
-* Short and narrow, so that ps recovers within a slot after each pulse. At 80 by
-* 2 um its node still sat 5 mV high when the next pulse came a slot later, and a
-* channel whose pulse follows channel 1's by one slot decided differently from one
-* that leads it by one slot.
+* Short and narrow for a small junction on ps. At 80 by 2 um ps still sat 5 mV
+* high when the next pulse came a slot later, and a channel whose pulse follows
+* channel 1's by one slot decided differently from one that leads it by one slot.
 XMps ps pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5
 XMpa ca gap ps vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMpb cb gbp ps vdd sg13_lv_pmos w=4u l=0.13u ng=1

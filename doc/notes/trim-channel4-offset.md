@@ -16,7 +16,7 @@ Q_4 closes at the select about 50 ps after the fck rise, so its charge counts in
 
 ## Causes
 
-psi fell early for channel 4. The divider had one replica chain a master, and psi1 and psi4 came off it through one more inverter than psi2 and psi3. The four psi falls lay 72 to 110 ps after the mckd fall of their slot at tt (clkdiv4 bench), and psi4 came first. In the macro psi4 fell about 104 ps after mckd, while Q_4 was still closing (about 125 to 150 ps after mckd at the select), and its pmos helped to close the pulse. Q_4 came out 1.5 ps narrower than Q_1 at the select, worth about 10 mV. That width comes from a copy of the decide_4 deck with the select's nodes saved, outside the repository.
+psi fell early for channel 4. The divider had one replica chain a master, and psi1 and psi4 came off it through one more inverter than psi2 and psi3. The four psi falls lay 72 to 110 ps after the mckd fall of their slot at tt (clkdiv4 bench), and psi4 came first. Copies of the decide decks with the divider's and the select's nodes saved, outside the repository, showed the rest. In the macro psi4 fell about 104 ps after mckd and psi1 about 123 ps, while the pulses were still closing (125 to 150 ps after mckd at the select), so psi4's pmos helped to close Q_4. Q_4 came out 1.5 ps narrower than Q_1 at the select, worth about 10 mV.
 
 The pump kept part of each pulse for a slot. The 80 by 2 um source and the 38 by 4 um sink put large junctions on the shared nodes ps and ns, which recover through the dump cascode, and a slot after a pulse ps still sat about 5 mV high. Channel 2's Q_n follows Q_1 by one slot, and channel 4's Q_1 follows Q_n by one slot, so the two channels take this with opposite signs. The note on the pump's shared-node memory found the same in the chopped detector.
 
@@ -26,15 +26,13 @@ Every psi now has its own chain (tap, delay element at code 0, slow inverter, th
 
 The pump's source is now 20 by 0.5 um and its sink 9.5 by 1 um, and every mirror device has the length of the device it sets.
 
-Cs_a - Cs_b at the strobe in mV, decide benches, schematic:
+Cs_a - Cs_b at the strobe in mV, decide benches, schematic (`signoff sim` at tt and at ff_cold):
 
 | Channel | tt, 53666b6 | tt, 8b5cba3 | ff_cold, 8b5cba3 |
 |---|---|---|---|
 | 2 | +1.77 | +3.00 | +5.11 |
 | 3 | +0.20 | +2.75 | +3.53 |
 | 4 | +19.15 | +3.26 | +1.88 |
-
-The ff_cold column comes from copies of the decide decks outside the repository, with the same circuit and sources.
 
 Trims on 8b5cba3 (schematic, `signoff sim`):
 
