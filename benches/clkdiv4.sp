@@ -1,5 +1,6 @@
 clkdiv4 testbench
 
+.include $ROOT/benches/route.sp
 
 * supplies, the divider on its own rail for the power figure
 Vdivider vdd_divider 0 {vdd}
@@ -27,9 +28,10 @@ Xdelay2 ph2 delayed2 0 0 0 0 vdd vdd 0 dcde
 Xdelay3 ph3 delayed3 0 0 0 0 vdd vdd 0 dcde
 Xdelay4 ph4 delayed4 0 0 0 0 vdd vdd 0 dcde
 
-* channel 1 driver under the mckd load, for the replica error
+* channel 1 at zero route skew, its sense line on a pulse gate, for the latency L(16, 0)
 Xdriver1 delayed1 out1 vdd 0 phase_driver
-Xgates_out1 out1 vdd 0 pulse_gates
+Xroute1 out1 gate1 sense1 vdd 0 route skew=0
+Xgate_sense1 sense1 vdd 0 pulse_gate
 
 * detector loads
 Xgates_mckd mckd vdd 0 pulse_gates
@@ -59,14 +61,14 @@ XMn out in vss vss sg13_lv_nmos w=wn l=0.13u ng=1
 XMp out in vdd vdd sg13_lv_pmos w=wp l=0.13u ng=1
 .ends bench_inv
 
-* one NAND3 input of the detector, the other two inputs high
+* one NAND3 input of the detector's pulse gate, its sizes, the other two inputs high
 .subckt pulse_gate a vdd vss
-XMn1 y a s1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMn2 s1 vdd s2 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMn3 s2 vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMp2 y vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMp3 y vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMn1 y a s1 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMn2 s1 vdd s2 vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMn3 s2 vdd vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMp1 y a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMp2 y vdd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMp3 y vdd vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 .ends pulse_gate
 
 * the four pulse gates on mckd and their wire
@@ -81,7 +83,7 @@ Xwire a vss cparasitic c=20f
 * Against a 2 ps print step, 4 ps moves the divider error by 0.001 ps and the margins
 * by at most 0.3 ps.
 .option method=gear reltol=1e-4
-.save v(vdd) v(ph1) v(ph2) v(ph3) v(ph4) v(psi1) v(psi2) v(psi3) v(psi4) v(mckd) v(fck) v(out1) i(Vdivider)
+.save v(vdd) v(ph1) v(ph2) v(ph3) v(ph4) v(psi1) v(psi2) v(psi3) v(psi4) v(mckd) v(fck) v(sense1) i(Vdivider)
 .tran 4p 9.2n
 
 .control
@@ -143,9 +145,9 @@ let psi_clear_ps = 1e12*min(min(clear1,clear2),min(clear3,clear4))
 let fck_margin_ps = (fck_rise-mckd_fall4)*1e12
 let fck_clear_ps = (mckd_rise5-fck_rise)*1e12
 
-* mckd against channel 1 at code 16
-meas tran out1_rise when v(out1)=half rise=1 td=$&ph1_rise
-let replica_error_ps = (mckd_rise1-out1_rise)*1e12
+* latency from mckd to channel 1's sense line at code 16 and zero route skew
+meas tran sense1_rise when v(sense1)=half rise=1 td=$&ph1_rise
+let latency_ps = (sense1_rise-mckd_rise1)*1e12
 
 * divider supply over one whole frame
 let t = frame+2.5e-9
@@ -159,7 +161,7 @@ echo "psi_margin_ps = $&psi_margin_ps"
 echo "psi_clear_ps = $&psi_clear_ps"
 echo "fck_margin_ps = $&fck_margin_ps"
 echo "fck_clear_ps = $&fck_clear_ps"
-echo "replica_error_ps = $&replica_error_ps"
+echo "latency_ps = $&latency_ps"
 echo "power_mw = $&power_mw"
 .endc
 

@@ -39,15 +39,19 @@ Xdut in out c0 c1 c2 c3 c4 vdd vss dcde
 Xdrv out phase vdd vss phase_driver
 Xroute phase gate sense vdd vss route skew=0
 
-* pulse-gate input load
-XMgn nand sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMgp nand sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* pulse-gate input load, the detector's NAND3 input
+XMgn nand sense vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMgp nand sense vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 Xgl nand vss cparasitic c=2f
 
-* mckd replica at code 16
-Xrep in rout vss vss vss vss vdd vdd vss dcde
-Xrdrv rout mckd vdd vss phase_driver
-Xmckd mckd vss cparasitic c=30f
+* mckd path of the divider from the same edge: dcde_replica, phase_driver and route
+* replica, loaded by the four pulse gates and their wire
+Xrep in rdly vdd vss dcde_replica
+Xrdrv rdly rout vdd vss phase_driver
+Xrroute rout mckd vdd vss route_replica
+XMmn mnand mckd vss vss sg13_lv_nmos w=24u l=0.13u ng=4
+XMmp mnand mckd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+Xmckd mckd vss cparasitic c=20f
 
 .control
 save v(in) v(gate) v(sense) v(mckd)

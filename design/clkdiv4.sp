@@ -98,11 +98,18 @@ XMrlp1 rep_qb vdd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 XMrln2 rep_q vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMrlp2 rep_q vdd vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 
-* mckd path, with the wire that the bench puts on each phase
+* mckd path, a channel with a fixed load in place of its delay element's bank
+* The route replica copies the channel's wire, gate driver, switch gate and sense
+* line, so the latency from mckd to a sense line is the delay element's bank delay
+* at the channel's code less dcde_replica's: 32.5 to 100 ps at code 16 over the
+* corners (clkdiv4 bench). A delay element at code 16 here, with no route copy, left
+* the route in the latency, 207 ps with typical transistors at 1.08 V and 85 C
+* against 303 ps of mckd high, and no pulse reached the pump.
 Xmckd_buffer rep_qb mckd_in vdd vss clkdiv4_inv wn=1.2u wp=2.4u
 Xwire_mckd mckd_in vss cparasitic c=5f
-Xmckd_delay mckd_in mckd_delayed vss vss vss vss vdd vdd vss dcde
-Xmckd_driver mckd_delayed mckd vdd vss phase_driver
+Xmckd_delay mckd_in mckd_delayed vdd vss dcde_replica
+Xmckd_driver mckd_delayed mckd_route vdd vss phase_driver
+Xmckd_route mckd_route mckd vdd vss route_replica
 
 * master taps, one on every master output
 Xtap_a ma_b tap_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
@@ -126,9 +133,9 @@ Xslow3 rep3 rep3_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
 Xslow4 rep4 rep4_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.3u
 
 * psi drivers
-* The long middle stage puts every psi fall about 110 ps after the mckd fall of
-* its slot at tt (75 ps at ff_cold), past most of the pulse gate's closing edge,
-* and still 56 ps ahead of the next mckd rise at ss_hot.
+* The long middle stage and the two after it put every psi fall 47 ps (tt at 1.32 V
+* and -40 C) to 207 ps (ss_hot) after the mckd fall of its slot, past the pulse
+* gate's closing edge, and 101 ps or more ahead of the next mckd rise (clkdiv4 bench).
 Xpsi_in1 rep1_b psi1_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xpsi_in2 rep2_b psi2_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xpsi_in3 rep3_b psi3_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
@@ -137,20 +144,38 @@ Xpsi_mid1 psi1_a psi1_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
 Xpsi_mid2 psi2_a psi2_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
 Xpsi_mid3 psi3_a psi3_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
 Xpsi_mid4 psi4_a psi4_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.35u
-Xpsi1 psi1_b psi1 vdd vss clkdiv4_inv wn=0.5u wp=1u
-Xpsi2 psi2_b psi2 vdd vss clkdiv4_inv wn=0.5u wp=1u
-Xpsi3 psi3_b psi3 vdd vss clkdiv4_inv wn=0.5u wp=1u
-Xpsi4 psi4_b psi4 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi_late1 psi1_b psi1_c vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_later1 psi1_c psi1_d vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi1 psi1_d psi1 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi_late2 psi2_b psi2_c vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_later2 psi2_c psi2_d vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi2 psi2_d psi2 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi_late3 psi3_b psi3_c vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_later3 psi3_c psi3_d vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi3 psi3_d psi3 vdd vss clkdiv4_inv wn=0.5u wp=1u
+Xpsi_late4 psi4_b psi4_c vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi_later4 psi4_c psi4_d vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xpsi4 psi4_d psi4 vdd vss clkdiv4_inv wn=0.5u wp=1u
 
 * frame clock, the mA copy, buffered from the psi4 chain
 * The other chains carry the same first stage and its load, so the fck load
-* reaches no chain's slow node.
-Xfck_in rep4_b fck_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u
-Xfck fck_b fck vdd vss clkdiv4_inv wn=1u wp=2u
+* reaches no chain's slow node. Four stages after it, tapering into a 5 um buffer,
+* put the fck rise 28 ps (tt at 1.32 V and -40 C) to 167 ps (ss_cold) after the
+* closing mckd fall of slot 4 (clkdiv4 bench). The detector's retimed enables then
+* settle before channel 1's pulse at the slow corners, whose sense edge comes about
+* 280 ps after fck there; with fck 200 ps or more after that fall, the enable rose
+* under the first pulse of a window. Straight from the first stage fck rose 4 ps
+* after the fall at tt.
+Xfck_in rep4_b fck_a vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xfck_mid fck_a fck_b vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.22u
+Xfck_pre fck_b fck_c vdd vss clkdiv4_inv wn=0.3u wp=0.6u
+Xfck_late fck_c fck_d vdd vss clkdiv4_inv wn=0.6u wp=1.2u
+Xfck_later fck_d fck_e vdd vss clkdiv4_inv wn=1.5u wp=3u
+Xfck fck_e fck vdd vss clkdiv4_inv wn=5u wp=10u
 Xspare_in1 rep1_b spare1 vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xspare_in2 rep2_b spare2 vdd vss clkdiv4_inv wn=0.3u wp=0.6u
 Xspare_in3 rep3_b spare3 vdd vss clkdiv4_inv wn=0.3u wp=0.6u
-Xspare1 spare1 spare_out1 vdd vss clkdiv4_inv wn=1u wp=2u
-Xspare2 spare2 spare_out2 vdd vss clkdiv4_inv wn=1u wp=2u
-Xspare3 spare3 spare_out3 vdd vss clkdiv4_inv wn=1u wp=2u
+Xspare1 spare1 spare_out1 vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.22u
+Xspare2 spare2 spare_out2 vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.22u
+Xspare3 spare3 spare_out3 vdd vss clkdiv4_inv wn=0.3u wp=0.6u l=0.22u
 .ends clkdiv4

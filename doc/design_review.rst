@@ -6,7 +6,8 @@ arithmetic, with no circuit simulation. A second reading of the architecture and
 specification added S1 and S2, again with no simulation. F1 to F13 came from the first
 cut's own runs and from a reading of the revised architecture. G1 to G13 came from the
 runs of the chopped cut and from one more reading of the revised timing plan. H1 came
-from the first trims of channels 3 and 4 in the macro. Each finding
+from the first trims of channels 3 and 4 in the macro, and H2 from a trim with typical
+transistors at 1.08 V and 85 C. Each finding
 below was worked into the plan. The last column names the test or run that covers it, says
 where it is not met yet, or says plainly that its part is not built yet.
 
@@ -350,3 +351,9 @@ where it is not met yet, or says plainly that its part is not built yet.
      - critical
      - Equal psi chains per channel, a short pump source and sink.
      - residual_channels_34, decide benches
+   * - H2
+     - Typical transistors at 1.08 V and 85 C: the route stayed in the mckd latency
+       (207 ps), no pulse reached the pump, code 31.
+     - critical
+     - mckd through dcde_replica, phase_driver and route_replica.
+     - residual_typical_low_hot, convergence_typical_low_hot

@@ -6,10 +6,14 @@
 * channel 1 has the same NAND and inverter as the others, with one input tied
 * high, because the enables carry the kick of the pulse through the pass gates
 * and a weaker driver on one path widens its pulse
-Xn1 int1 vdd en1b vdd vss det_nand2 wn=2u wp=2u
-Xn2 sel2 intn en2b vdd vss det_nand2 wn=2u wp=2u
-Xn3 sel3 intn en3b vdd vss det_nand2 wn=2u wp=2u
-Xn4 sel4 intn en4b vdd vss det_nand2 wn=2u wp=2u
+* The NAND's series pull-down is 4 um, so an enable is on before the first pulse
+* after fck: at ss_hot en1 rises 350 ps after fck and channel 1's pulse leaves its
+* gate at 407 ps. With 2 um, and fck 35 ps later than now, en1 rose under that pulse
+* in the first frame of a window and cut about a fifth of its charge.
+Xn1 int1 vdd en1b vdd vss det_nand2 wn=4u wp=2u
+Xn2 sel2 intn en2b vdd vss det_nand2 wn=4u wp=2u
+Xn3 sel3 intn en3b vdd vss det_nand2 wn=4u wp=2u
+Xn4 sel4 intn en4b vdd vss det_nand2 wn=4u wp=2u
 Xi1 en1b en1 vdd vss det_inv wn=1u wp=2u
 Xi2 en2b en2 vdd vss det_inv wn=1u wp=2u
 Xi3 en3b en3 vdd vss det_inv wn=1u wp=2u
