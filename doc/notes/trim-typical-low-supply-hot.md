@@ -13,6 +13,6 @@ Steps tried on the way, with the clkdiv4 bench and one decision of the macro (52
 - A narrower pull-down in the mckd buffer (0.4 and 0.8 um for 1.2 um): it lengthened mckd's high time, but at 0.4 um mckd lost its shape at ss_hot, and at 0.8 um the replica latch's lighter load moved mckd's rise as well.
 - dcde_replica with a 0.4 um output pull-down, or a weaker bank pull-up: the bank and the output did not settle in mckd's low half at the slow corners and the next rise came 50 to 60 ps early.
 - fck straight from the psi4 chain's first stage rose 4 ps after the closing mckd fall of slot 4 at tt; with a long middle stage it came 63 ps before the next mckd rise at ss_hot.
-- At the slow corners channel 1's sense edge now comes 250 to 280 ps after fck, and with fck 199 ps after the slot-4 mckd fall its retimed enable rose under the first pulse of a window (Cs_a - Cs_b stepped by -70 mV against -20 mV in the frames after it, trims of +1.31 ps at ss_hot and +3.91 ps at ss_cold). Wider clock inverters in the retiming flops slowed fck itself, a wider slave NOR loaded its own input, and delay elements of the mckd kind in the psi and fck chains cut the margin at 1.32 V and -40 C to 21 ps. The 4 um NAND pull-down cut the loss to about a fifth, and the sharper, earlier fck of the final chain removed it (first and second steps -24.1 and -23.9 mV at ss_hot).
+- At the slow corners channel 1's sense edge now comes 250 to 280 ps after fck, and with fck 199 ps after the slot-4 mckd fall its retimed enable rose under the first pulse of a window and of its second half: Cs_a - Cs_b stepped by -70 mV against -20 mV in the frames after it at ss_hot, a fifth of a pulse lost. Wider clock inverters in the retiming flops slowed fck itself, a wider slave NOR loaded its own input, and delay elements of the mckd kind in the psi and fck chains cut the margin at 1.32 V and -40 C to 21 ps. The 4 um NAND pull-down cut the loss to less than half (step -43 against -23 mV), and the trims with it still stopped at +1.31 ps (ss_hot) and +3.91 ps (ss_cold). The sharper, earlier fck of the final chain removed the loss (first and second steps -24.1 and -23.9 mV at ss_hot).
 
 What is left: the latency misses the 50 to 90 ps window of the plan at ss_hot and ss_cold (above) and at ff_cold and 1.32 V and -40 C (below), because the first cut's delay element spreads by about three times over the corners; the revised delay element is built for that window. The trims' figures are in the README and signoff/pending.
