@@ -22,24 +22,25 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 0.44 ps (signed −0.44; 0.35 ps at the switch threshold) | tt | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 24 (untrimmed skew −8.06 ps), first dither at decision 10 | tt | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| convergence: decision of the first dither | at most 24 | decision 10 (tt), 7 (ff_cold); decision 2 at ss_hot and ss_cold, a false dither 16, 17, 16 with no pulse in the detector | all four | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| power with trim running | at most 3 mW | 2.33 mW | tt | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| residual_skew at every corner | at most 3 ps | 0.44 ps (tt), 0.68 ps (ff_cold, code 21 from −4.65 ps); not met: 13.29 ps at ss_hot and 11.34 ps at ss_cold, where the pulses vanish (phase latency 276 to 289 and 249 to 261 ps) and a false dither stops the trim at decision 2. With typical transistors at 1.08 V and 85 °C no pulse reaches the pump either (decide_2 bench), so the trim fails there too | all four | schematic, trim bench, `signoff sim` on 8b5cba3 (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 1.21 ps (channel 3, code 20, signed −1.21) and 0.12 ps (channel 4, code 12), first dither at decision 6 for each | tt | schematic, trim_34 bench, `signoff sim` on 8b5cba3 |
-| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.221 (ss_hot), 1.181 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| dcde_sign: smallest step | at least 0 | 1.203 (ss_hot), 1.159 (ss_cold) | slow | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| detector offset without mismatch (flip of the nominal detector) | — | −0.41 (tt), −0.32 (ss_cold), −0.36 (ss_hot), −0.35 (ff_cold) ps, gains of 7.2, 18.6, 16.1 and 5.6 mV/ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner on 8b5cba3 |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.37 ps (signed −1.37; 1.27 ps at the switch threshold) | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 23 (untrimmed skew −8.03 ps), first dither at decision 9 | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| convergence: decision of the first dither | at most 24 | decision 9 (tt), 12 (ss_hot), 11 (ss_cold), 6 (ff_cold) | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| power with trim running | at most 3 mW | 2.69 mW | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| residual_skew at every corner | at most 3 ps | 1.37 ps (tt, code 23), 1.12 ps (ss_hot, code 26 from −13.31 ps), 0.79 ps (ss_cold, code 25 from −11.36 ps), 1.42 ps (ff_cold, code 20 from −4.85 ps), each signed negative | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 2.16 ps (channel 3, code 19, signed −2.16, first dither at decision 5) and 0.88 ps (channel 4, code 11, signed −0.88, decision 7) | tt | schematic, trim_34 bench, `signoff sim` on 3b58cc8 |
+| residual_typical_low_hot and convergence_typical_low_hot (project rows): channel 2 with typical transistors at 1.08 V and 85 °C | at most 3 ps, at most 24 decisions | 2.21 ps (code 23 from −9.97 ps, signed −2.21), first dither at decision 9; phase latency 79 to 81 ps | tt at 1.08 V, 85 °C | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.216 (ss_hot), 1.176 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
+| dcde_sign: smallest step | at least 0 | 1.194 (ss_hot), 1.153 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
+| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` on 3b58cc8 |
+| detector offset without mismatch (flip of the nominal detector) | — | −0.43 (tt), −0.35 (ss_cold), −0.38 (ss_hot), −0.36 (ff_cold) ps, gains of 7.1, 14.7, 13.9 and 5.5 mV/ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner on 3b58cc8 |
 | detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −21.28 to +21.40 ps (tt), −17.06 to +15.73 (ss_cold), −17.89 to +17.04 (ss_hot), −20.46 to +22.26 ps (ff_cold); single flips from −11.8 to +12.6 ps, comparator thresholds from −16.75 to +14.25 mV; two to four decisions a sample | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 20cac37 |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 8b5cba3 |
-| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 94 nV (tt), 28 nV (ss_cold), 142 nV (ss_hot), 70 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 8b5cba3 |
-| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.26 (ss_cold), 0.22 (ss_hot), 0.44 mV (ff_cold); 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner on 8b5cba3 |
-| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on 8b5cba3 |
-| detector power with trim running | budget 0.7 mW | 0.784 mW | tt | schematic, hold bench, `signoff sim` at tt on 8b5cba3 |
-| divide-by-4 phase error, no mismatch | — | at most 0.03 ps; the four psi falls agree within 0.1 ps, 111 ps (tt), 228 ps (ss_cold), 274 ps (ss_hot) and 75 ps (ff_cold) after the mckd fall of their slot | all four | schematic, clkdiv4 bench, `signoff sim` at each corner on 8b5cba3 |
+| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
+| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 103 nV (tt), 30 nV (ss_cold), 143 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
+| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.26 (ss_cold), 0.22 (ss_hot), 0.44 mV (ff_cold); 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner on 8b5cba3; the bias network and this bench have not changed since |
+| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
+| detector power with trim running | budget 0.7 mW | 0.786 mW | tt | schematic, hold bench, `signoff sim` at tt on 3b58cc8 |
+| divide-by-4 phase error, no mismatch; phase latency L(16, 0) from mckd to channel 1's sense line; psi and fck against mckd | — | phase error at most 0.03 ps; L(16, 0) 41.3 (tt), 99.0 (ss_cold), 100.5 (ss_hot), 32.5 ps (ff_cold), and 59.9 and 35.6 ps with typical transistors at 1.08 V, 85 °C and at 1.32 V, −40 °C; mckd high 314 to 321 ps; the psi falls 47 to 207 ps after the mckd fall of their slot and 102 ps or more before the next mckd rise; fck 28 to 167 ps after the slot-4 mckd fall | all four and the two crossings | schematic, clkdiv4 bench, `signoff sim` at each corner on 3b58cc8 |
 | sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
 | flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
 
@@ -53,7 +54,7 @@ The revised phase path and the chopped detector with per-gate selects are in `de
 |---|---|---|
 | `clkdiv4_b` | the divider with static retimers and clocked keepers, mckd through mckd_delay, a phase_driver and route_replica, and one replica chain each for psi, fck and fckq | `clkdiv4_b`, `divider_match_b` |
 | `mckd_delay` | two plain inverters that place the phase latency L(16, 0) | `dcde_b`, `clkdiv4_b` |
-| `route_replica` | a copy of the route, gate driver and sense line in the mckd path | `clkdiv4_b` |
+| `route_replica` | a copy of the route, gate driver and sense line in the mckd path, used by today's `clkdiv4` as well | `clkdiv4_b`, `clkdiv4` |
 | `dcde_b` | the delay element resized for matching | `dcde_b` |
 | `skew_detector_b` | the chopped detector: per-gate selects a1, an, b1 and bn onto two shared pulse gates, a three-stage chain to the cascodes, the output crossing and one retiming flop for each control edge; parts in `design/detector_b/` | `offset_b2`, `offset_b3`, `offset_b4`, `hold_b2`, `hold_b3`, `hold_b4` |
 | `trim_engine_b` | the engine's levels for the chopped detector on the shared `trim_sequencer` | `logic_b` |
@@ -113,7 +114,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 440c993 with an empty HOME took 52 min on 8 cores and 313 CPU minutes and ended in SIGNOFF OPEN, within the 90 minutes that the budget allows but past the aim of 240 CPU minutes (cpu_budget in `signoff/pending`). The runs of 8b5cba3 below ran with up to eight simulations on the 8 cores, so their wall time stands for their CPU time.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 440c993 with an empty HOME took 52 min on 8 cores and 313 CPU minutes and ended in SIGNOFF OPEN, within the 90 minutes that the budget allows but past the aim of 240 CPU minutes (cpu_budget in `signoff/pending`). The runs of 8b5cba3 and 3b58cc8 below ran with up to eight simulations on the 8 cores, so their wall time stands for their CPU time.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
@@ -122,8 +123,8 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | hold | 60.4 ns (one decision, then pd) | about 520 s (tt) | 4 corners |
 | settle | 4 µs of the bias network alone (1 µs in power-down, then 3 µs after pd falls) | 15 to 17 s | 4 corners |
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
-| trim | about 310 ns at tt (10 decisions and the frames to finish) and 227 ns at ff_cold (7 decisions); 91 ns where the trim stops at decision 2 | 22 min at tt, 20.5 min at ff_cold, 4.9 min at ss_hot and ss_cold (8b5cba3) | 4 corners |
-| trim_34 | 367 ns at tt (channel 3 and channel 4, 6 decisions each, and the frames to finish); 642 ns on 53666b6, where channel 4 ran to decision 15 | 26 min at tt on 8b5cba3 (38 min on 53666b6) | tt |
+| trim | to the finish flag after 6 (ff_cold) to 12 (ss_hot) decisions of 27.5 ns and the frames to finish | 20.6 min at tt, 21.4 min at ss_hot, 19.9 min at ss_cold, 21.6 min at ff_cold, 16.4 min at tt with 1.08 V and 85 °C (3b58cc8, six runs on the 8 cores) | 4 corners, and tt at 1.08 V and 85 °C |
+| trim_34 | channel 3 and channel 4, 5 and 7 decisions, and the frames to finish | 26.2 min at tt on 3b58cc8 | tt |
 | decide_2, decide_3, decide_4 | 52 ns (one decision) | 4 min at tt | none (no row reads them); `signoff sim signoff/wavealign.toml decide_4 --corner tt` runs one |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
 | trim_b (revised macro) | 462 ns at tt (a hold of 40 frames after reset, 12 decisions and the frames to finish) | 49.5 min at tt on 69bc5be, with three other simulations on the machine | none (no row reads it yet) |
