@@ -33,7 +33,7 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | dcde_sign: smallest step | at least 0 | 1.194 (ss_hot), 1.153 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` on 3b58cc8 |
 | detector offset without mismatch (flip of the nominal detector) | — | −0.43 (tt), −0.35 (ss_cold), −0.38 (ss_hot), −0.36 (ff_cold) ps, gains of 7.1, 14.7, 13.9 and 5.5 mV/ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner on 3b58cc8 |
-| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −21.28 to +21.40 ps (tt), −17.06 to +15.73 (ss_cold), −17.89 to +17.04 (ss_hot), −20.46 to +22.26 ps (ff_cold); single flips from −11.8 to +12.6 ps, comparator thresholds from −16.75 to +14.25 mV; two to four decisions a sample | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 20cac37 |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −17.27 to +14.66 ps (tt), −14.99 to +11.00 (ss_cold, 15 samples: sample 3 left p unsettled at 0.455 V in its third decision and gave no figure), −16.10 to +13.37 (ss_hot), −16.18 to +14.61 ps (ff_cold); single flips from −9.31 to +10.17 ps | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 1dafd4d |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
 | p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 103 nV (tt), 30 nV (ss_cold), 143 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
