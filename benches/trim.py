@@ -48,6 +48,16 @@ def log_faults(text):
             faults.append(GAVE_UP)
     return faults
 
+# How the bench drives the macro. ideal: the bench current from an ideal source, which
+# follows the ibias pin to any level, MCK from a 30 ps pulse through 100 ohm, the engine's
+# outputs through 1 kohm. kit: the bench current from a PMOS mirror of two 4/1 um devices
+# on the supply, with its reference leg fed by 20 uA to ground, MCK from a 40 ps pulse
+# through sg13g2_inv_2 and sg13g2_inv_4, and the engine's outputs through sg13g2_buf_2,
+# all on the supply, as a user's chip drives the macro.
+SOURCES = ("ideal", "kit")
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
 # Gate level at which the route's PMOS switch turns off. With its track node at 0.9 V,
 # the 10 um switch passes 1 uA at 10 mV across it with the gate at 0.45 V (tt, DC sweep).
 SWITCH_THRESHOLD_V = 0.45
@@ -68,6 +78,10 @@ def parse_arguments(argv):
     parser.add_argument("--stop-ns", type=float, default=0.0,
                         help="stop after this long and print each decision's Cs_a - Cs_b at its strobe, "
                              "not the trim's result (today's macro only)")
+    parser.add_argument("--sources", choices=sorted(SOURCES), default="ideal",
+                        help="ideal: 20 uA from an ideal source, MCK through 100 ohm, engine outputs "
+                             "through 1 kohm; kit: 20 uA from a PMOS mirror on the supply, MCK "
+                             "through sg13g2_inv_2 and sg13g2_inv_4, engine outputs through sg13g2_buf_2")
     arguments = parser.parse_args(argv)
 
     skews = [float(value) for value in arguments.skew.split()]
@@ -85,11 +99,12 @@ def parse_arguments(argv):
         parser.error("--stop-ns lies in 20 to 2000")
     if arguments.stop_ns and arguments.macro != "a":
         parser.error("--stop-ns reads the strobe of today's macro, which retimes it on fck")
-    return skews, mask, codes, arguments.power_down_ns, MACROS[arguments.macro], arguments.stop_ns
+    return (skews, mask, codes, arguments.power_down_ns, MACROS[arguments.macro], arguments.stop_ns,
+            arguments.sources)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"trim: not set: {' '.join(missing)}")
@@ -100,8 +115,11 @@ def digital_levels(vdd):
     return f"in_low={0.5 * vdd:.4f} in_high={0.5 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12"
 
 
-def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=None, stop_ns=0.0):
+def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=None, stop_ns=0.0,
+               sources="ideal"):
     macro = macro or MACROS["a"]
+    if sources not in SOURCES:
+        raise ValueError(f"unknown sources {sources}")
     vdd = float(env["SIGNOFF_VDD"])
     stop = (12 + DECISION_FRAMES * MAX_DECISIONS * sum(mask) + 8) * FRAME + power_down_ns * 1e-9
     if stop_ns:
@@ -142,17 +160,38 @@ def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=N
         f".include {os.path.join(ROOT, 'design', macro['top'] + '.sp')}",
         f".include {os.path.join(ROOT, 'benches', 'route.sp')}",
     ]
+    if sources == "kit":
+        lines.append(f".include {os.path.join(env['PDK_ROOT'], STDCELLS)}")
     lines += [
         "",
         "* supply and bench sources",
         "Vdd vdd 0 {vdd}",
-        "Vmck mck_source 0 pulse(0 {vdd} 0 30p 30p 282.5p 625p)",
-        "Rmck mck_source mck 100",
+    ]
+    if sources == "kit":
+        lines += [
+            # the bench's cells sit on a supply of their own at the same level, so that
+            # i(Vdd) stays the macro's
+            "Vbench vbench 0 {vdd}",
+            "Vmck mck_source 0 pulse(0 {vdd} 0 40p 40p 272.5p 625p)",
+            "Xmck1 mck_inverted mck_source vbench 0 sg13g2_inv_2",
+            "Xmck2 mck mck_inverted vbench 0 sg13g2_inv_4",
+            "Iref ibias_gate 0 20u",
+            "XMbias_ref ibias_gate ibias_gate vbench vbench sg13_lv_pmos w=4u l=1u ng=1",
+            "XMbias ibias_source ibias_gate vbench vbench sg13_lv_pmos w=4u l=1u ng=1",
+        ]
+    else:
+        lines += [
+            "Vmck mck_source 0 pulse(0 {vdd} 0 30p 30p 282.5p 625p)",
+            "Rmck mck_source mck 100",
+            "Ibias vdd ibias_source 20u",
+        ]
+    # the bench current into the pin
+    lines.append("Vibias ibias_source ibias 0")
+    lines += [
         "Vrstb rstb_source 0 pwl(0 0 2n 0 2.03n {vdd})",
         "Rrstb rstb_source rstb 1k",
         "Vrst_n rst_n 0 pwl(0 0 8n 0 8.03n {vdd})",
         f"Vstart start 0 pwl(0 0 {start_ns}n 0 {start_ns + 0.03}n {{vdd}})",
-        "Ibias vdd ibias 20u",
         (f"Vmission mission 0 pwl(0 {{vdd}} {power_down_ns}n {{vdd}} {power_down_ns + 0.03}n 0)"
          if power_down_ns > 0 else "Vmission mission 0 0"),
         "",
@@ -183,22 +222,26 @@ def write_deck(path, env, skews, mask, codes, engine, power_down_ns=0.0, macro=N
         f"Aflags [{' '.join('d' + name for name in flags)}] [{' '.join(flags)}] drive_bridge",
         ".model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p",
     ]
-    # the engine's cells drive the macro pins through their output resistance
-    lines += [f"Rdrive_{name} e_{name} {name} 1k" for name in pins]
+    # the engine's cells drive the macro pins through their output resistance, or through
+    # the kit's buffer
+    if sources == "kit":
+        lines += [f"Xdrive_{name} {name} e_{name} vbench 0 sg13g2_buf_2" for name in pins]
+    else:
+        lines += [f"Rdrive_{name} e_{name} {name} 1k" for name in pins]
 
     saved = ["gate1", "gate2", "gate3", "gate4", "xtop.mckd", "sense1", "sense2", "sense3", "sense4",
              "fck", "rst", "stb", "pd", "p", "xtop.xdetector.ca", "xtop.xdetector.cb", "xtop.xdetector.vcp",
-             "xtop.xdetector.vcn"] + flags + [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
+             "xtop.xdetector.vcn", "ibias"] + flags + [f"c{channel}_{bit}" for channel in CHANNELS for bit in range(5)]
     lines += [
         "",
         ".control",
-        "save " + " ".join(f"v({node})" for node in saved) + " i(Vdd)",
+        "save " + " ".join(f"v({node})" for node in saved) + " i(Vdd) i(Vibias)",
     ] + ([] if stop_ns else ["stop when v(finish) > {0}".format(0.5 * vdd)]) + [
         f"tran 5p {stop:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata trim.txt " + " ".join(f"v({node})" for node in saved) + " i(Vdd)",
+        "wrdata trim.txt " + " ".join(f"v({node})" for node in saved) + " i(Vdd) i(Vibias)",
         ".endc",
         ".end",
     ]
@@ -311,6 +354,9 @@ def figures(columns, vdd, mask):
         raise measure.MeasureError("trim shorter than a frame")
     power_to = trim_from + frames * FRAME
     result["power_mw"] = -measure.average(time, columns["i(Vdd)"], trim_from, power_to) * vdd * 1e3
+    # the bench current and the ibias pin's level over the same frames
+    result["ibias_ua"] = measure.average(time, columns["i(Vibias)"], trim_from, power_to) * 1e6
+    result["ibias_pin_v"] = measure.average(time, columns["v(ibias)"], trim_from, power_to)
 
     # latency from mckd to each sense line on the last frame
     mckd_edges = rising_edges(columns, "xtop.mckd", half)
@@ -374,7 +420,7 @@ def decision_figures(columns, vdd, mask):
 
 
 def main(argv):
-    skews, mask, codes, power_down_ns, macro, stop_ns = parse_arguments(argv)
+    skews, mask, codes, power_down_ns, macro, stop_ns, sources = parse_arguments(argv)
     env = environment()
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -385,7 +431,7 @@ def main(argv):
                    + [os.path.join(ROOT, source) for source in macro["sources"]], check=True)
 
     deck = os.path.join(work, "trim.sp")
-    write_deck(deck, env, skews, mask, codes, engine, power_down_ns, macro, stop_ns)
+    write_deck(deck, env, skews, mask, codes, engine, power_down_ns, macro, stop_ns, sources)
     with open(os.path.join(work, "trim.log"), "w") as log:
         run = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if run.returncode != 0:

@@ -8,14 +8,15 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import trim  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "header.sp", "SIGNOFF_NETLIST": "netlist.sp",
-       "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2"}
+       "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2", "PDK_ROOT": "/pdk"}
 
 
 def deck(argv):
-    skews, mask, codes, power_down_ns, macro, stop_ns = trim.parse_arguments(argv)
+    skews, mask, codes, power_down_ns, macro, stop_ns, sources = trim.parse_arguments(argv)
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "trim.sp")
-        trim.write_deck(path, ENV, skews, mask, codes, "engine.vvp", power_down_ns, macro, stop_ns)
+        trim.write_deck(path, ENV, skews, mask, codes, "engine.vvp", power_down_ns, macro, stop_ns,
+                        sources)
         with open(path) as handle:
             return handle.read()
 
@@ -63,6 +64,30 @@ class DecisionRun(unittest.TestCase):
         for argv in (["--stop-ns", "5"], ["--stop-ns", "52", "--macro", "b"]):
             with self.subTest(argv=argv), self.assertRaises(SystemExit):
                 trim.parse_arguments(argv)
+
+
+class BenchSources(unittest.TestCase):
+    def test_ideal_sources_by_default(self):
+        text = deck([])
+        self.assertIn("Ibias vdd ibias_source 20u", text)
+        self.assertIn("Rmck mck_source mck 100", text)
+        self.assertIn("Rdrive_pd e_pd pd 1k", text)
+        self.assertNotIn("sg13g2_stdcell", text)
+
+    def test_kit_sources_drive_from_cells_and_a_mirror(self):
+        text = deck(["--sources", "kit"])
+        self.assertIn("/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", text)
+        self.assertIn("Xmck2 mck mck_inverted vbench 0 sg13g2_inv_4", text)
+        self.assertIn("XMbias ibias_source ibias_gate vbench vbench sg13_lv_pmos w=4u l=1u ng=1", text)
+        self.assertIn("Xdrive_pd pd e_pd vbench 0 sg13g2_buf_2", text)
+        self.assertNotIn("Ibias ", text)
+        self.assertNotIn("Rdrive_", text)
+        # the bench current is read at the pin in both cases
+        self.assertIn("Vibias ibias_source ibias 0", text)
+
+    def test_unknown_sources_stop(self):
+        with self.assertRaises(SystemExit):
+            trim.parse_arguments(["--sources", "nokit"])
 
 
 if __name__ == "__main__":

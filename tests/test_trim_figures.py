@@ -87,6 +87,8 @@ def columns_for(skews_ps, frames=60, codes=((16, 17, 18, 17), (16,), (16,)), cur
     for name, points in signals.items():
         columns[f"v({name})"] = sample(points, times)
     columns["i(Vdd)"] = [current] * len(times)
+    columns["i(Vibias)"] = [20e-6] * len(times)
+    columns["v(ibias)"] = [0.45] * len(times)
     return columns
 
 
@@ -116,6 +118,8 @@ class TrimFiguresTest(unittest.TestCase):
         result = trim.figures(columns_for((0.0, 0.0, 0.0), current=-2e-3), VDD, [True, False, False])
         self.assertEqual(result["code2"], 17)
         self.assertAlmostEqual(result["power_mw"], 2.4, places=6)
+        self.assertAlmostEqual(result["ibias_ua"], 20.0, places=6)
+        self.assertAlmostEqual(result["ibias_pin_v"], 0.45, places=6)
         self.assertEqual(result["dither_decision"], 3)
         self.assertEqual(result["decisions2"], 3)
         self.assertEqual(result["out_of_range"], 0)
