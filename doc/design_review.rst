@@ -6,8 +6,9 @@ arithmetic, with no circuit simulation. A second reading of the architecture and
 specification added S1 and S2, again with no simulation. F1 to F13 came from the first
 cut's own runs and from a reading of the revised architecture. G1 to G13 came from the
 runs of the chopped cut and from one more reading of the revised timing plan. H1 came
-from the first trims of channels 3 and 4 in the macro, and H2 from a trim with typical
-transistors at 1.08 V and 85 C. Each finding
+from the first trims of channels 3 and 4 in the macro, H2 from a trim with typical
+transistors at 1.08 V and 85 C, and H3 from a trim at ss_cold with the bench current
+from a mirror on the supply. Each finding
 below was worked into the plan. The last column names the test or run that covers it, says
 where it is not met yet, or says plainly that its part is not built yet.
 
@@ -357,3 +358,9 @@ where it is not met yet, or says plainly that its part is not built yet.
      - critical
      - mckd through dcde_replica, phase_driver and route_replica.
      - residual_typical_low_hot, convergence_typical_low_hot
+   * - H3
+     - At ss_cold the 4 um bench-current switch needed the ibias pin at 1.81 V; a
+       mirror on the supply gave 13.6 uA, and the trim ended at +3.82 ps.
+     - major
+     - A 32 um switch: the pin sits 15 mV above nbias.
+     - residual_kit_sources

@@ -35,7 +35,11 @@ Xvo vcn vonb vdd vss det_inv wn=0.5u wp=0.5u
 Xvx vonb hold swxb vdd vss det_nand2 wn=1u wp=1u
 Xvi swxb swx vdd vss det_inv wn=0.5u wp=1u
 Xvg park swx swon vdd vss det_nor2 wn=1u wp=2u
-XMsw ibias swon nbias vss sg13_lv_nmos w=4u l=0.13u ng=1
+* The switch passes the bench current with its gate at vdd and its source at
+* nbias, which is 0.48 V at ss, 1.08 V and -40 C, so it has little overdrive
+* there. At 32 um it stays in triode at 20 uA, and the ibias pin sits 11 mV
+* above nbias at that corner, where 4 um needed the pin at 1.42 V.
+XMsw ibias swon nbias vss sg13_lv_nmos w=32u l=0.13u ng=4
 XMrc nbias vcn nr vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMref nr nbias vss vss sg13_lv_nmos w=4u l=1u ng=1
 
