@@ -29,6 +29,7 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | residual_skew at every corner | at most 3 ps | 1.37 ps (tt, code 23), 1.12 ps (ss_hot, code 26 from −13.31 ps), 0.79 ps (ss_cold, code 25 from −11.36 ps), 1.42 ps (ff_cold, code 20 from −4.85 ps), each signed negative | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
 | residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 2.16 ps (channel 3, code 19, signed −2.16, first dither at decision 5) and 0.88 ps (channel 4, code 11, signed −0.88, decision 7) | tt | schematic, trim_34 bench, `signoff sim` on 3b58cc8 |
 | residual_typical_low_hot and convergence_typical_low_hot (project rows): channel 2 with typical transistors at 1.08 V and 85 °C | at most 3 ps, at most 24 decisions | 2.21 ps (code 23 from −9.97 ps, signed −2.21), first dither at decision 9; phase latency 79 to 81 ps | tt at 1.08 V, 85 °C | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| residual_kit_sources (project row): channel 2 with the bench current from a PMOS mirror on the supply, MCK through sg13g2_inv_2 and sg13g2_inv_4, the engine's outputs through sg13g2_buf_2 | at most 3 ps | 0.84 ps (code 25 from −11.38 ps, signed −0.84), first dither at decision 11; 19.7 µA into the ibias pin at 0.54 V | ss_cold | schematic, trim_kit bench, `signoff sim` on 137b4ec (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.216 (ss_hot), 1.176 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
 | dcde_sign: smallest step | at least 0 | 1.194 (ss_hot), 1.153 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
 | dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` on 3b58cc8 |
@@ -37,7 +38,7 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
 | p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
 | p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 103 nV (tt), 30 nV (ss_cold), 143 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
-| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.26 (ss_cold), 0.22 (ss_hot), 0.44 mV (ff_cold); 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner on 8b5cba3; the bias network and this bench have not changed since |
+| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.22 (ss_hot), 0.44 mV (ff_cold) on 8b5cba3, and 0.23 mV (ss_cold) on 137b4ec; 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner; between the two commits only the bench-current switch changed (4 to 32 um), and tt, ss_hot and ff_cold have not run on it outside CI |
 | pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
 | detector power with trim running | budget 0.7 mW | 0.786 mW | tt | schematic, hold bench, `signoff sim` at tt on 3b58cc8 |
 | divide-by-4 phase error, no mismatch; phase latency L(16, 0) from mckd to channel 1's sense line; psi and fck against mckd | — | phase error at most 0.03 ps; L(16, 0) 41.3 (tt), 99.0 (ss_cold), 100.5 (ss_hot), 32.5 ps (ff_cold), and 59.9 and 35.6 ps with typical transistors at 1.08 V, 85 °C and at 1.32 V, −40 °C; mckd high 314 to 321 ps; the psi falls 47 to 207 ps after the mckd fall of their slot and 102 ps or more before the next mckd rise; fck 28 to 167 ps after the slot-4 mckd fall | all four and the two crossings | schematic, clkdiv4 bench, `signoff sim` at each corner on 3b58cc8 |
@@ -124,6 +125,7 @@ CPU time of one run on one core, with one ngspice thread, from the runs named in
 | settle | 4 µs of the bias network alone (1 µs in power-down, then 3 µs after pd falls) | 15 to 17 s | 4 corners |
 | offset | 2 to 4 decisions of 28 ns and seven strobes of 3 ns a sample | 70 to 95 s a decision and 8 to 12 s a strobe, 250 to 450 s a sample (single samples outside sign-off, and the CI run, with up to 8 runs sharing the 8 cores) | 16 mismatch samples at 4 corners; `signoff sim ... offset --samples 0` gives the run without mismatch |
 | trim | to the finish flag after 6 (ff_cold) to 12 (ss_hot) decisions of 27.5 ns and the frames to finish | 20.6 min at tt, 21.4 min at ss_hot, 19.9 min at ss_cold, 21.6 min at ff_cold, 16.4 min at tt with 1.08 V and 85 °C (3b58cc8, six runs on the 8 cores) | 4 corners, and tt at 1.08 V and 85 °C |
+| trim_kit | to the finish flag after 11 decisions at ss_cold | 27.1 min at ss_cold on 137b4ec, with four other simulations on the 8 cores | ss_cold |
 | trim_34 | channel 3 and channel 4, 5 and 7 decisions, and the frames to finish | 26.2 min at tt on 3b58cc8 | tt |
 | decide_2, decide_3, decide_4 | 52 ns (one decision) | 4 min at tt | none (no row reads them); `signoff sim signoff/wavealign.toml decide_4 --corner tt` runs one |
 | logic | RTL, Icarus | a few seconds | once, and once more in a planted fault |
