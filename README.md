@@ -16,19 +16,21 @@ MCK ---->| clkdiv4 |-------->| dcde |-->| phdrv  |--> gate driver, PMOS switch g
                                          +-----------------+
 ```
 
+The ibias pin takes the detector's bias: 20 µA into the pin, from a source that holds the pin at the level that the bias sets, which is 0.40 to 0.51 V over the corners (0.51 V at ss, 1.08 V and −40 °C; operating point of det_bias on 137b4ec, schematic). A PMOS mirror on the supply, as in the trim_kit bench, does this with about 0.57 V to spare at 1.08 V. The other pins: MCK (1.6 GHz, 50 %), rstb, the codes c2_0 to c4_4 and the controls sel2 to sel4, rst, int1, intn, stb and pd from the trim engine, fck and p to the trim engine, out1 to out4 to the routes and sense1 to sense4 back from the sampling-switch gates, vdd (1.08 to 1.32 V) and vss.
+
 ## Results
 
 Every figure below comes from a simulation of the schematic (no block is drawn yet) or from the RTL testbench. The source column names the run.
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.37 ps (signed −1.37; 1.27 ps at the switch threshold) | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 23 (untrimmed skew −8.03 ps), first dither at decision 9 | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
-| convergence: decision of the first dither | at most 24 | decision 9 (tt), 12 (ss_hot), 11 (ss_cold), 6 (ff_cold) | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
-| power with trim running | at most 3 mW | 2.69 mW | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
-| residual_skew at every corner | at most 3 ps | 1.37 ps (tt, code 23), 1.12 ps (ss_hot, code 26 from −13.31 ps), 0.79 ps (ss_cold, code 25 from −11.36 ps), 1.42 ps (ff_cold, code 20 from −4.85 ps), each signed negative | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
-| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 2.16 ps (channel 3, code 19, signed −2.16, first dither at decision 5) and 0.88 ps (channel 4, code 11, signed −0.88, decision 7) | tt | schematic, trim_34 bench, `signoff sim` on 3b58cc8 |
-| residual_typical_low_hot and convergence_typical_low_hot (project rows): channel 2 with typical transistors at 1.08 V and 85 °C | at most 3 ps, at most 24 decisions | 2.21 ps (code 23 from −9.97 ps, signed −2.21), first dither at decision 9; phase latency 79 to 81 ps | tt at 1.08 V, 85 °C | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm) |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.37 ps (signed −1.37; 1.27 ps at the switch threshold) | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 23 (untrimmed skew −8.03 ps), first dither at decision 9 | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| convergence: decision of the first dither | at most 24 | decision 9 (tt), 12 (ss_hot), 11 (ss_cold), 6 (ff_cold) | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| power with trim running | at most 3 mW | 2.69 mW | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_skew at every corner | at most 3 ps | 1.37 ps (tt, code 23), 1.12 ps (ss_hot, code 26 from −13.31 ps), 0.79 ps (ss_cold, code 25 from −11.36 ps), 1.42 ps (ff_cold, code 20 from −4.85 ps), each signed negative; on 3b58cc8 the ideal source held the ibias pin at 1.81 V at ss_cold, above the supply, and a source on the supply could not give 20 µA there; since 137b4ec the trim at ss_cold with a source on the supply is the residual_kit_sources row | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 2.16 ps (channel 3, code 19, signed −2.16, first dither at decision 5) and 0.88 ps (channel 4, code 11, signed −0.88, decision 7) | tt | schematic, trim_34 bench, `signoff sim` on 3b58cc8 (MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_typical_low_hot and convergence_typical_low_hot (project rows): channel 2 with typical transistors at 1.08 V and 85 °C | at most 3 ps, at most 24 decisions | 2.21 ps (code 23 from −9.97 ps, signed −2.21), first dither at decision 9; phase latency 79 to 81 ps | tt at 1.08 V, 85 °C | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
 | residual_kit_sources (project row): channel 2 with the bench current from a PMOS mirror on the supply, MCK through sg13g2_inv_2 and sg13g2_inv_4, the engine's outputs through sg13g2_buf_2 | at most 3 ps | 0.84 ps (code 25 from −11.38 ps, signed −0.84), first dither at decision 11; 19.7 µA into the ibias pin at 0.54 V | ss_cold | schematic, trim_kit bench, `signoff sim` on 137b4ec (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
 | dcde_step: largest step over 32 codes | at most 1.5 ps | 1.216 (ss_hot), 1.176 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
 | dcde_sign: smallest step | at least 0 | 1.194 (ss_hot), 1.153 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
