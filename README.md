@@ -16,7 +16,7 @@ MCK ---->| clkdiv4 |-------->| dcde |-->| phdrv  |--> gate driver, PMOS switch g
                                          +-----------------+
 ```
 
-The ibias pin takes the detector's bias: 20 µA into the pin, from a source that holds the pin at the level that the bias sets, which is 0.40 to 0.51 V over the corners (0.51 V at ss, 1.08 V and −40 °C; operating point of det_bias on 137b4ec, schematic). A PMOS mirror on the supply, as in the trim_kit bench, does this with about 0.57 V to spare at 1.08 V. The other pins: MCK (1.6 GHz, 50 %), rstb, the codes c2_0 to c4_4 and the controls sel2 to sel4, rst, int1, intn, stb and pd from the trim engine, fck and p to the trim engine, out1 to out4 to the routes and sense1 to sense4 back from the sampling-switch gates, vdd (1.08 to 1.32 V) and vss.
+The ibias pin takes the detector's bias: 20 µA into the pin, from a source that holds the pin at the level that the bias sets, which is 0.40 to 0.51 V over the corners (0.51 V at ss, 1.08 V and −40 °C; operating point of det_bias on 137b4ec, schematic) and averages 0.40 to 0.54 V over a trim (trim benches in the CI run of abaf8e9). A PMOS mirror on the supply, as in the trim_kit bench, does this with about 0.5 V to spare at 1.08 V. The other pins: MCK (1.6 GHz, 50 %), rstb, the codes c2_0 to c4_4 and the controls sel2 to sel4, rst, int1, intn, stb and pd from the trim engine, fck and p to the trim engine, out1 to out4 to the routes and sense1 to sense4 back from the sampling-switch gates, vdd (1.08 to 1.32 V) and vss.
 
 ## Results
 
@@ -24,25 +24,25 @@ Every figure below comes from a simulation of the schematic (no block is drawn y
 
 | Row or figure | Limit | Result | Corner | Source (run) |
 |---|---|---|---|---|
-| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.37 ps (signed −1.37; 1.27 ps at the switch threshold) | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| code of channel 2 after trim, from 16 against the −8 ps route | — | 23 (untrimmed skew −8.03 ps), first dither at decision 9 | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| convergence: decision of the first dither | at most 24 | decision 9 (tt), 12 (ss_hot), 11 (ss_cold), 6 (ff_cold) | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| power with trim running | at most 3 mW | 2.69 mW | tt | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| residual_skew at every corner | at most 3 ps | 1.37 ps (tt, code 23), 1.12 ps (ss_hot, code 26 from −13.31 ps), 0.79 ps (ss_cold, code 25 from −11.36 ps), 1.42 ps (ff_cold, code 20 from −4.85 ps), each signed negative; on 3b58cc8 the ideal source held the ibias pin at 1.81 V at ss_cold, above the supply, and a source on the supply could not give 20 µA there; since 137b4ec the trim at ss_cold with a source on the supply is the residual_kit_sources row | all four | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 2.16 ps (channel 3, code 19, signed −2.16, first dither at decision 5) and 0.88 ps (channel 4, code 11, signed −0.88, decision 7) | tt | schematic, trim_34 bench, `signoff sim` on 3b58cc8 (MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| residual_typical_low_hot and convergence_typical_low_hot (project rows): channel 2 with typical transistors at 1.08 V and 85 °C | at most 3 ps, at most 24 decisions | 2.21 ps (code 23 from −9.97 ps, signed −2.21), first dither at decision 9; phase latency 79 to 81 ps | tt at 1.08 V, 85 °C | schematic, trim bench, `signoff sim` on 3b58cc8 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
-| residual_kit_sources (project row): channel 2 with the bench current from a PMOS mirror on the supply, MCK through sg13g2_inv_2 and sg13g2_inv_4, the engine's outputs through sg13g2_buf_2 | at most 3 ps | 0.84 ps (code 25 from −11.38 ps, signed −0.84), first dither at decision 11; 19.7 µA into the ibias pin at 0.54 V | ss_cold | schematic, trim_kit bench, `signoff sim` on 137b4ec (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
-| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.216 (ss_hot), 1.176 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
-| dcde_sign: smallest step | at least 0 | 1.194 (ss_hot), 1.153 (ss_cold) | slow | schematic, dcde bench, `signoff sim` at each corner on 3b58cc8 |
-| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, `signoff sim` on 3b58cc8 |
+| function_typical: residual skew of channel 2 after trim | at most 3 ps | 1.37 ps (signed −1.37; 1.27 ps at the switch threshold) | tt | schematic, trim bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| code of channel 2 after trim, from 16 against the −8 ps route | — | 23 (untrimmed skew −8.03 ps), first dither at decision 9 | tt | schematic, trim bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| convergence: decision of the first dither | at most 24 | decision 9 (tt), 12 (ss_hot), 11 (ss_cold), 6 (ff_cold) | all four | schematic, trim bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| power with trim running | at most 3 mW | 2.69 mW | tt | schematic, trim bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_skew at every corner | at most 3 ps | 1.37 ps (tt, code 23), 1.12 ps (ss_hot, code 26 from −13.31 ps), 0.79 ps (ss_cold, code 25 from −11.36 ps), 1.47 ps (ff_cold, code 20 from −4.85 ps), each signed negative; the ideal source holds the ibias pin at 0.40 to 0.54 V over the trim; the trim at ss_cold with a source on the supply is the residual_kit_sources row | all four | schematic, trim bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_channels_34 (project row): channels 3 and 4 trimmed one after the other, routes of −5 and +4 ps | at most 3 ps | 2.16 ps (channel 3, code 19, signed −2.16, first dither at decision 5) and 0.88 ps (channel 4, code 11, signed −0.88, decision 7) | tt | schematic, trim_34 bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_typical_low_hot and convergence_typical_low_hot (project rows): channel 2 with typical transistors at 1.08 V and 85 °C | at most 3 ps, at most 24 decisions | 2.21 ps (code 23 from −9.97 ps, signed −2.21), first dither at decision 9; phase latency 79 to 81 ps | tt at 1.08 V, 85 °C | schematic, trim bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 (reltol 3e-4, 5 ps step, rshunt 1 Tohm; MCK from a 30 ps pulse through 100 ohm, bench current from an ideal 20 µA source) |
+| residual_kit_sources (project row): channel 2 with the bench current from a PMOS mirror on the supply, MCK through sg13g2_inv_2 and sg13g2_inv_4, the engine's outputs through sg13g2_buf_2 | at most 3 ps | 0.84 ps (code 25 from −11.38 ps, signed −0.84), first dither at decision 11; 19.7 µA into the ibias pin at 0.54 V | ss_cold | schematic, trim_kit bench, `signoff sim` on 137b4ec and the `signoff run` of `.ci/run` on a clean clone of abaf8e9, with the same figures (reltol 3e-4, 5 ps step, rshunt 1 Tohm) |
+| dcde_step: largest step over 32 codes | at most 1.5 ps | 1.216 (ss_hot), 1.176 (ss_cold) | slow | schematic, dcde bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
+| dcde_sign: smallest step | at least 0 | 1.194 (ss_hot), 1.153 (ss_cold) | slow | schematic, dcde bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
+| dcde_range: code 0 to 31 | at least 20 ps | 25.9 ps | ff_cold | schematic, dcde bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
 | detector offset without mismatch (flip of the nominal detector) | — | −0.43 (tt), −0.35 (ss_cold), −0.38 (ss_hot), −0.36 (ff_cold) ps, gains of 7.1, 14.7, 13.9 and 5.5 mV/ps; comparator threshold 0.25 ± 0.25 mV at each | all four | schematic, offset bench with no mismatch, `signoff sim ... offset --samples 0` at each corner on 3b58cc8 |
-| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −17.27 to +14.66 ps (tt), −14.99 to +11.00 (ss_cold, 15 samples: sample 3 left p unsettled at 0.455 V in its third decision and gave no figure), −16.10 to +13.37 (ss_hot), −16.18 to +14.61 ps (ff_cold); single flips from −9.31 to +10.17 ps | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of 1dafd4d |
+| detector_offset over 16 mismatch samples | mean ± 3σ within ±1.2 ps | not met: mean ± 3σ of the flips −17.27 to +14.66 ps (tt), −15.00 to +11.00 (ss_cold, 15 samples: sample 3 left p unsettled at 0.395 V in its third decision and gave no figure), −16.10 to +13.37 (ss_hot), −16.17 to +14.61 ps (ff_cold); single flips from −9.31 to +10.17 ps | all four | schematic, offset bench in the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | — | RTL, Icarus bench in the `signoff run` of `.ci/run` on a clean clone of f0d08ff |
-| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
-| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 103 nV (tt), 30 nV (ss_cold), 143 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
-| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.22 (ss_hot), 0.44 mV (ff_cold) on 8b5cba3, and 0.23 mV (ss_cold) on 137b4ec; 20 to 31 frames to settle | all four | schematic, settle bench, `signoff sim` at each corner; between the two commits only the bench-current switch changed (4 to 32 um), and tt, ss_hot and ff_cold have not run on it outside CI |
-| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, `signoff sim` at each corner on 3b58cc8 |
-| detector power with trim running | budget 0.7 mW | 0.786 mW | tt | schematic, hold bench, `signoff sim` at tt on 3b58cc8 |
+| p_hold (project row): p through the next reset frame | at least 0.9 V | 1.1998 V (tt), 1.0798 V (ss_cold, ss_hot), 1.3198 V (ff_cold) | all four | schematic, hold bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
+| p_cleared (project row): p 1 ns after pd rises | at most 0.1 V | 103 nV (tt), 30 nV (ss_cold), 143 nV (ss_hot), 71 nV (ff_cold) | all four | schematic, hold bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
+| bias_settle (project row): nbias, pbias, vcp and vcn from their final levels 40 frames after pd falls | at most 1 mV | 0.30 (tt), 0.23 (ss_cold), 0.22 (ss_hot), 0.44 mV (ff_cold); 19.5 to 31.3 frames to settle | all four | schematic, settle bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
+| pd_power (project row): detector supply with pd high | at most 10 µW | not met: 400.7 (tt), 314.8 (ss_cold), 318.5 (ss_hot), 500.1 µW (ff_cold); the bias draws under 0.1 µW, the rest is the retiming flops and pulse gates still clocked | all four | schematic, hold bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
+| detector power with trim running | budget 0.7 mW | 0.786 mW | tt | schematic, hold bench, the `signoff run` of `.ci/run` on a clean clone of abaf8e9 |
 | divide-by-4 phase error, no mismatch; phase latency L(16, 0) from mckd to channel 1's sense line; psi and fck against mckd | — | phase error at most 0.03 ps; L(16, 0) 41.3 (tt), 99.0 (ss_cold), 100.5 (ss_hot), 32.5 ps (ff_cold), and 59.9 and 35.6 ps with typical transistors at 1.08 V, 85 °C and at 1.32 V, −40 °C; mckd high 314 to 321 ps; the psi falls 47 to 207 ps after the mckd fall of their slot and 102 ps or more before the next mckd rise; fck 28 to 167 ps after the slot-4 mckd fall | all four and the two crossings | schematic, clkdiv4 bench, `signoff sim` at each corner on 3b58cc8 |
 | sndr, model_code, model_residual | see the specification | not built yet (timed model) | — | — |
 | flow_setup, flow_hold, flow_routing | see the specification | not built yet (OpenROAD flow) | — | — |
@@ -117,7 +117,7 @@ The corners and rows are a copy of the locked limits in `signoff/wavealign.limit
 
 ## Simulation time
 
-CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of 440c993 with an empty HOME took 52 min on 8 cores and 313 CPU minutes and ended in SIGNOFF OPEN, within the 90 minutes that the budget allows but past the aim of 240 CPU minutes (cpu_budget in `signoff/pending`). The runs of 8b5cba3 and 3b58cc8 below ran with up to eight simulations on the 8 cores, so their wall time stands for their CPU time.
+CPU time of one run on one core, with one ngspice thread, from the runs named in the results table. The whole of `.ci/run` on a clean clone of abaf8e9 with an empty HOME took 64 min on 8 cores and 369 CPU minutes (user time) and ended in SIGNOFF OPEN, within the 120 minutes of CI on 8 cores but past the aim of 240 CPU minutes, so 2 cores would need about three hours (cpu_budget in `signoff/pending`). The runs of 8b5cba3 and 3b58cc8 below ran with up to eight simulations on the 8 cores, so their wall time stands for their CPU time.
 
 | Bench | Simulated per run | CPU per run | Runs in `signoff run` |
 |---|---|---|---|
