@@ -103,8 +103,10 @@ def parse_arguments(argv):
             arguments.sources)
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT")
+def environment(sources="ideal"):
+    # the kit's cells are read from PDK_ROOT, so only the kit sources need it
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") + (
+        ("PDK_ROOT",) if sources == "kit" else ())
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"trim: not set: {' '.join(missing)}")
@@ -421,7 +423,7 @@ def decision_figures(columns, vdd, mask):
 
 def main(argv):
     skews, mask, codes, power_down_ns, macro, stop_ns, sources = parse_arguments(argv)
-    env = environment()
+    env = environment(sources)
     work = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
 

@@ -85,6 +85,19 @@ class BenchSources(unittest.TestCase):
         # the bench current is read at the pin in both cases
         self.assertIn("Vibias ibias_source ibias 0", text)
 
+    def test_only_the_kit_sources_need_the_kit(self):
+        env = {name: "x" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")}
+        saved = dict(os.environ)
+        try:
+            os.environ.clear()
+            os.environ.update(env)
+            self.assertNotIn("PDK_ROOT", trim.environment("ideal"))
+            with self.assertRaises(SystemExit):
+                trim.environment("kit")
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+
     def test_unknown_sources_stop(self):
         with self.assertRaises(SystemExit):
             trim.parse_arguments(["--sources", "nokit"])
